@@ -1,0 +1,48 @@
+PDK := ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists array cosim test unit signoff convert clean
+
+all: netlists array cosim
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(@D)
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@
+
+# GENERATED ARRAY
+array: cells/sar_dac.spice
+
+cells/sar_dac.spice: cells/sar_dac.py
+	$(PYTHON) cells/sar_dac.py $@
+
+# LOGIC FOR D_COSIM
+cosim: build/cosim/sar_logic.vvp
+
+build/cosim/sar_logic.vvp: rtl/sar_logic.sv rtl/sar_logic_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/sar_logic_cosim.sv rtl/sar_logic.sv
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/trimsar.toml
+	signoff run signoff/sar_dac.toml
+
+test: all unit signoff
+
+convert: all
+	signoff sim signoff/trimsar.toml converter --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the requirements and the plan, each working concrete
+cases through it by hand at the worst corner. Every fault they could show is listed below with
+its fix and the run that covers it. A second reading of the plan added cases 12 to 14. No limit
+of the specification was eased by any fix.
+
+Severity is *serious* where the case breaks a binding row or the silicon, and *minor* otherwise.
+"Pending" in the last column means the part that covers the case is not built yet and the case is
+on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Inverting drivers fed with the code ran the loop away: at +0.6 V a raised bit lifted
+       ``top_p`` past VDD, ``top_n`` fell below VSS and the code ran to 1023.
+     - serious
+     - ``dac_p`` carries the code and ``dac_n`` its complement; the preset puts P bit 9 on VSS and
+       P bits 8 to 0 on VDD; a bit is kept while ``top_p`` is above ``top_n``.
+     - ``converter`` prints the codes at +-0.5 VDD (``code_plus_half``, ``code_minus_half``) and
+       the top-plate extremes; ``tests/test_sar_logic.py`` converts with an ideal comparator.
+   * - 2
+     - Sampling device bulk on VSS: gate to bulk 1.93 V at ss, -40 C and 2.35 V at ff, 85 C with
+       the input 5% from the top rail; cascode drain to source 1.70 V.
+     - serious
+     - Sampling and input-side devices in the isolated p-well, switched to the input while
+       sampling and to VSS in hold; cascode node held at VDD while sampling.
+     - ``sampler.stress_headroom_mv`` at three corners with inputs 2.5% and 5% from either rail;
+       the planted fault that returns the well to VSS.
+   * - 3
+     - Thick-oxide device with body effect: Vth near 1.02 V against 0.90 V of boosted Vgs at ss,
+       -40 C, so W of 41 um and 140 pA of leakage.
+     - serious
+     - Bulk-switched isolated device removes the body effect; boost capacitor at least eight
+       times the gate-node load; stacked thin-oxide pair as the fallback.
+     - ``sampler.error_lsb`` at ss_cold with the 0.95 VDD input, with the switch resistance
+       printed; ``droop`` at ff_hot.
+   * - 4
+     - Droop budget spent the whole 1 LSB at 5% from the rail on the typical array; at ff, 85 C
+       it was 1.08 LSB and cost the model its 55 dB.
+     - serious
+     - Droop budgeted at 0.3 LSB at 5%; measured at 2.5%, 5% and 10% from each rail for the model.
+     - ``droop`` at three corners and three input levels; ``model.sndr_db`` at ff_hot (pending).
+   * - 5
+     - A sign-only trim leaves up to one full step, and the capacitor correction scales with kT/q
+       while threshold mismatch does not: 4.35 mV at -40 C.
+     - serious
+     - Untrimmed sigma at most 3.5 mV, step about 1.25 mV, residual budgeted as one step.
+     - ``comparator`` with 20 samples at -40, 27 and 85 C; ``tests/test_trim.py`` on monotonic
+       offset maps in both sign orders.
+   * - 6
+     - "Bit k-1 takes its decision" wrote bit 9's decision into bit 7.
+     - minor
+     - At clock c, bit 12 - c takes its decision and bit 11 - c is raised.
+     - ``tests/test_sar_logic.py`` (code 251); the logic bench around the model (pending).
+   * - 7
+     - A NAND latch after the output inverters loses the decision in every reset half.
+     - minor
+     - NOR latch, whose inputs both sit low during reset.
+     - ``comparator.latch_losses``; the converter's codes at every corner.
+   * - 8
+     - 0.7 mV rms comparator noise gives 57.8 dB before droop.
+     - minor
+     - Noise budgeted at 0.5 mV rms.
+     - ``comparator_noise`` at three corners; ``model`` at ss_cold (pending).
+   * - 9
+     - Logic clock power of 155 nW, not 90 nW.
+     - minor
+     - Logic budgeted at 160 nW, idle registers' clocks gated.
+     - ``flow.control_power_nw`` (pending).
+   * - 10
+     - Equal RC on the MSB driver dips a top plate below VSS when bits 9 and 8 move together.
+     - minor
+     - Bit 9's PMOS current at least twice bit 8's NMOS current.
+     - ``converter`` top-plate extremes; ``dac.dip_mv``.
+   * - 11
+     - Run times of the whole converter and of Magic's extraction were estimated, not measured.
+     - minor
+     - The first converter run is timed; extraction is timed on a 64-unit trial (pending).
+     - CPU times in the README.
+   * - 12
+     - Rail-to-rail input step: the preset returns the top plate to the previous sample while a
+       fast boost puts the gate near 2.3 V, so gate to top plate is far above VDD for up to 1 us.
+       A bench that starts from the previous residue near VDD/2 sees only 1.7 V.
+     - serious
+     - The boosted gate rises slowly enough that the top plate follows within VDD.
+     - ``sampler`` starts each sample from the previous one at the opposite rail, preset included.
+   * - 13
+     - Tracking lag that varies with the input gives a third harmonic near Nyquist; a DC sampler
+       and a model without a tracking term show 59 dB where about 54 dB is real.
+     - serious
+     - The sampler measures the sampling time constant at low, middle and high inputs; the model
+       takes the lag and its variation (pending).
+     - ``sampler.tau_low_us``, ``tau_mid_us``, ``tau_high_us``; ``model.sndr_db`` (pending).
+   * - 14
+     - A boost capacitor charged through a device whose gate is pumped by the switch's own clock
+       never charges while ``sample`` is held low after reset, so the first valid sample at ss,
+       -40 C, 1.08 V is wrong. A bench that starts from the operating point hides it.
+     - serious
+     - The boost capacitor charges through a device that needs no pump.
+     - ``sampler`` starts from discharged capacitors and checks the first sample after the hold
+       conversion.

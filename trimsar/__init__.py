@@ -1,0 +1,1 @@
+"""Measurement and run helpers for the trimsar converter benches."""
