@@ -50,6 +50,13 @@ def deck(header, netlist, vdd, code, inputs):
         at = (conversion + 1) * CONVERSION_US + CONVERSION_US / 2
         reads += [f"meas tran c{conversion}_b{bit} find v(data{bit}) at={at:g}u" for bit in reversed(range(BITS))]
     window = (CONVERSION_US, (len(DC_INPUTS) + 1) * CONVERSION_US)
+
+    # Top-plate extremes while the bits are decided, from the end of sampling to the next preset
+    extremes = []
+    for conversion in range(1, len(inputs) + 1):
+        start, end = conversion * CONVERSION_US + 2 * PERIOD_US + 0.2, (conversion + 1) * CONVERSION_US - 0.2
+        extremes += [f"meas tran c{conversion}_{plate}_{kind} {kind} v(xcore.top_{plate}) from={start:g}u to={end:g}u"
+                     for plate in "pn" for kind in ("min", "max")]
     return f"""* trimsar whole converter
 .include {header}
 .include {netlist}
@@ -77,7 +84,9 @@ creset reset 0 5f
 * The decision passes a kit buffer, as a logic input would load it.
 xbuf_decision decision_logic decision vdig 0 sg13g2_buf_1
 ain [clock reset decision_logic] [clock_d reset_d decision_d] to_logic
-.model to_logic adc_bridge in_low={0.3 * vdd:.4g} in_high={0.7 * vdd:.4g} rise_delay=1n fall_delay=1n
+* One threshold: a band between in_low and in_high reads as unknown, and Icarus takes 0 to x
+* and x to 1 as two rising clock edges.
+.model to_logic adc_bridge in_low={0.5 * vdd:.4g} in_high={0.5 * vdd:.4g} rise_delay=1n fall_delay=1n
 alogic [clock_d reset_d decision_d] [{" ".join(logic_out)}] sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["sar_logic.vvp"]
 aout [{" ".join(logic_out[:22])}] [{" ".join(name + "_a" for name in driven)}] from_logic
@@ -96,10 +105,7 @@ save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(d
 tran 50n {stop_us:g}u 0 0.5u
 {chr(10).join(reads)}
 meas tran core_charge integ i(vcore) from={window[0]:g}u to={window[1]:g}u
-meas tran top_p_min min v(xcore.top_p) from={CONVERSION_US:g}u to={stop_us:g}u
-meas tran top_p_max max v(xcore.top_p) from={CONVERSION_US:g}u to={stop_us:g}u
-meas tran top_n_min min v(xcore.top_n) from={CONVERSION_US:g}u to={stop_us:g}u
-meas tran top_n_max max v(xcore.top_n) from={CONVERSION_US:g}u to={stop_us:g}u
+{chr(10).join(extremes)}
 .endc
 .end
 """, window
@@ -144,8 +150,9 @@ def main():
     seconds = (window[1] - window[0]) * 1e-6
     print(f"analog_power_nw = {linearity.average_power_nw(charge, vdd, seconds):.3f}")
 
-    lowest = min(ngspice.need(found, "top_p_min", "top_n_min"))
-    highest = max(ngspice.need(found, "top_p_max", "top_n_max"))
+    conversions = range(1, len(inputs) + 1)
+    lowest = min(ngspice.need(found, *[f"c{k}_{plate}_min" for k in conversions for plate in "pn"]))
+    highest = max(ngspice.need(found, *[f"c{k}_{plate}_max" for k in conversions for plate in "pn"]))
     print(f"top_plate_min_mv = {lowest * 1e3:.2f}")
     print(f"top_plate_max_mv = {highest * 1e3:.2f}")
     print(f"converter_cpu_s = {time.process_time() - started + sum(os.times()[2:4]):.1f}")
