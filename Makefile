@@ -13,7 +13,7 @@ all: netlists array cosim
 # NETLISTS
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
+build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym) $(SCHEMATICS)
 	@mkdir -p $(@D)
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=in}
 C {lab_pin.sym} -20 60 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=out}
@@ -18,10 +18,11 @@ C {ipin.sym} -200 -100 0 0 {name=p1 lab=in}
 C {opin.sym} 200 -100 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -200 -180 0 0 {name=p4 lab=vss}
-T {M1: 0.9 um, six times the minimum width, so its current into bit 9 is at least twice that of
-bit 8's minimum NMOS (2.3 times at tt and at ss, -40 C). When bit 9 falls as bit 8 rises, the top
-plate then dips less than 12 mV at the corners and process skews, where a minimum PMOS lets it fall
-0.2 V below a sampled value 5% above VSS (A 53-nW 9.1-ENOB 1-kS/s SAR ADC in 0.13-um CMOS for
-Medical Implant Devices, Section III-B).} -200 140 0 0 0.3 0.3 {}
-T {M2: minimum size. On the N side it lowers bit 9 against bit 8's weaker minimum PMOS, so top_n
-rises less than 11 mV above its sampled value (sf, 85 C).} -200 300 0 0 0.3 0.3 {}
+T {M1: 1.5 um, ten times the minimum width. Its current into bit 9 is several times that of bit 8's
+minimum NMOS, so the top plate does not dip when bit 9 rises as bit 8 falls (A 53-nW 9.1-ENOB 1-kS/s
+SAR ADC in 0.13-um CMOS for Medical Implant Devices, Section III-B). It also holds bit 9's plate at
+VDD on the N side while bits 8 to 0 fall together at the preset.} -200 140 0 0 0.3 0.3 {}
+T {M2: 0.4 um, close to M1 in current. At the preset bits 8 to 0 rise together and lift bit 9's
+plate through the floating top plate, so a minimum NMOS let the top plate overshoot the previous
+sample by 120 mV. Much wider, its own fall pushes the plates of bits 8 and 7 and the top plate
+undershoots instead; 0.3 to 0.45 um kept the sampling device within VDD at tt.} -200 300 0 0 0.3 0.3 {}
