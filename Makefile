@@ -42,7 +42,8 @@ signoff: all
 test: all unit signoff
 
 convert: all
-	signoff sim signoff/trimsar.toml converter --corner tt
+	signoff sim signoff/trimsar.toml converter --corner tt --out build/convert
+	@grep -E '^(trim_code|input)' build/convert/spec/converter/tt/command.log
 
 clean:
 	rm -rf build
