@@ -33,8 +33,10 @@ on the pending list.
      - serious
      - Sampling and input-side devices in the isolated p-well, switched to the input while
        sampling and to VSS in hold; cascode node held at VDD while sampling.
-     - ``sampler.stress_headroom_mv`` at three corners with inputs 2.5% and 5% from either rail;
-       the planted fault that returns the well to VSS.
+     - ``sampler.stress_headroom_mv`` at three corners with inputs 2.5% and 5% from either rail.
+       The row is still open at about -1 mV (see the design failures notes). A copy with the
+       sampling device's bulk on VSS gave -946 mV at ss_cold, but that slip can be planted as a
+       fault only once the row passes.
    * - 3
      - Thick-oxide device with body effect: Vth near 1.02 V against 0.90 V of boosted Vgs at ss,
        -40 C, so W of 41 um and 140 pA of leakage.
@@ -42,7 +44,8 @@ on the pending list.
      - Bulk-switched isolated device removes the body effect; boost capacitor at least eight
        times the gate-node load; stacked thin-oxide pair as the fallback.
      - ``sampler.error_lsb`` at ss_cold with the 0.95 VDD input, with the switch resistance
-       printed; ``droop`` at ff_hot.
+       printed; ``droop`` at ff_hot; the planted fault that draws the sampling device with the
+       thin-oxide NMOS, whose leakage turns ``droop`` into a miss at ff_hot.
    * - 4
      - Droop budget spent the whole 1 LSB at 5% from the rail on the typical array; at ff, 85 C
        it was 1.08 LSB and cost the model its 55 dB.
@@ -92,7 +95,8 @@ on the pending list.
        A bench that starts from the previous residue near VDD/2 sees only 1.7 V.
      - serious
      - The boosted gate rises slowly enough that the top plate follows within VDD.
-     - ``sampler`` starts each sample from the previous one at the opposite rail, preset included.
+     - ``sampler`` starts each sample from the previous one at the opposite rail, preset
+       included, and judges every terminal pair of every switch device from the switch netlist.
    * - 13
      - Tracking lag that varies with the input gives a third harmonic near Nyquist; a DC sampler
        and a model without a tracking term show 59 dB where about 54 dB is real.
@@ -105,6 +109,7 @@ on the pending list.
        never charges while ``sample`` is held low after reset, so the first valid sample at ss,
        -40 C, 1.08 V is wrong. A bench that starts from the operating point hides it.
      - serious
-     - The boost capacitor charges through a device that needs no pump.
+     - The boost capacitor charges in hold through a weak thick-oxide PMOS whose gate is the
+       switch's gate node, which sits on VSS in hold, so no pump is needed.
      - ``sampler`` starts from discharged capacitors and checks the first sample after the hold
        conversion.

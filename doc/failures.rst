@@ -24,13 +24,61 @@ DAC
 
 - **Top plate below VSS at the MSB step.** When bit 9 fell as bit 8 rose, a minimum PMOS in the
   bit 9 driver let bit 8's NMOS win, and the top plate dipped 218 mV below a 5% input. The bit 9
-  PMOS is 0.9 um, and the dip is under 12 mV in every case run.
+  PMOS was widened to 0.9 um and later to 1.5 um, and the dip is under 12 mV in every case run.
+- **Top plate past the previous sample at the preset.** When bits 8 to 0 rose together at the
+  preset, they lifted bit 9's plate through the floating top plate, and a minimum bit 9 NMOS let
+  the top plate overshoot the previous sample by 120 mV. The sampling device then saw about
+  90 mV more than VDD (sampler at tt before the change). The bit 9 NMOS is 0.4 um, close to its
+  PMOS in current; much wider, its own fall made the top plate undershoot instead.
 - **Charge drift on floating top plates.** With Gear integration, the kit's cap_cmim (55 mOhm in
   series with each unit) loses charge from a floating node at a rate that depends on the maximum
   time step: about 3.5 mV in 100 us at 0.1 us steps and 0.5 mV at 0.5 us. The drift is the same
   on both plates to within 0.02 mV, so it does not reach the differential figures. The dac bench
-  reads each level from a line through its settled window, and the hold benches use trapezoidal
-  integration.
+  reads each level from a line through its settled window, and the droop bench judges only the
+  differential drift.
 - **Stale DNL.** A failed level read left an index in its slot, and the dac bench printed
   ``dnl_msb_lsb = -1267``. The bench now prints its figures only when every read succeeded, and
   ``tests/test_dac.py`` covers the case.
+
+Sampling switch
+---------------
+
+- **Gate far above the top plate at a rail-to-rail step.** The boosted gate rose within
+  nanoseconds while the top plate, preset to the previous sample at the other rail, followed in
+  about 0.13 us. Min is now long and weak, so the well and the boost capacitor rise no faster than
+  the top plate can follow.
+- **Well below VSS as sampling starts.** The input side jumps when the gate is boosted, and a well
+  already released was kicked below VSS. Mbot now holds the well on VSS until the gate is boosted,
+  with the delay set by Ct and Mtr.
+- **Cascode overstress at the end of sampling.** With the gate pulled down first, the well still
+  sat on the input and the cascode device saw more than VDD. The well now falls first (Mtn empties
+  Ct within a few nanoseconds) and the gate a few nanoseconds later, with the delay set by Ca,
+  Caf and Mar.
+- **Boost charge lost through thin oxide.** Thin-oxide devices whose gates sat on boosted nodes
+  leaked through the oxide, and Vgs sagged while sampling. Every device whose gate or channel sees
+  a boosted node is thick-oxide, the charger Mchg included.
+- **Long thin-oxide inverters as delays.** Delay inverters with long thin-oxide devices gave
+  delays that did not follow their sizes across the corners. The delays now come from small
+  capacitors charged through thick-oxide devices with their gates on a rail (Mtr, Mar).
+- **Slow sampler deck.** A small maximum step in ``.tran`` made ngspice step finely through all
+  630 us. The deck gives 200 ns and lets the edges set the step, so a run takes under a minute.
+- **False overshoot from Gear integration.** At its default truncation tolerance, Gear let a node
+  that a PMOS charges to VDD overshoot the rail by up to 1.6 mV at the end of the ramp, which the
+  stress figure read as real. The sampler uses trapezoidal integration, which agrees with Gear at
+  ``trtol=1`` on every real edge overshoot within 0.1 mV.
+- **A loop variable named c.** The sampler's control script read ``c`` as the speed of light,
+  which ngspice's control language predefines, so the deck uses other names.
+- **Stress headroom of about -1 mV remains.** ``switch_stress`` was missed three times:
+
+  1. First cut: -90 mV at tt, -87 mV at ss_cold and -101 mV at ff_hot, from the bit 9 preset
+     overshoot above.
+  2. Bit 9 driver resized: the sampling device within VDD at tt, and -5 mV left from the pgate and
+     cascode nodes.
+  3. Holding capacitors and slower edges on the cascode and pgate nodes (Ck, Cpw): -1.25 mV at
+     tt, -1.78 mV at ss_cold and -1.24 mV at ff_hot, worst on Mar, Mfol and Mcas (sampler,
+     schematic).
+
+  What is left is edge feedthrough of the switch's own logic. A falling gate pushes a node that is
+  held low through a weak path about 1 mV below VSS while a device on that node has a terminal on
+  VDD. Slower edges and stiffer nodes shrink the excess, but any CMOS stage with gate-drain
+  capacitance has some, so the row stays on the pending list with these figures.
