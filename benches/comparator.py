@@ -11,6 +11,10 @@ RESOLUTION = 0.05e-3
 SPAN = 40e-3
 HOLD_INPUTS = [10e-3, -10e-3, 0.5e-3, -0.5e-3, 10e-3]   # about the trimmed offset, one a clock
 SETTLE = 20e-9
+LEAK_LEVELS = [0.0, 0.25, 0.5, 0.75, 1.0]               # inp as a fraction of VDD, inn mirrored
+LEAK_SPLIT = 10e-3                                      # at mid-scale, so every clock decides alike
+LEAK_CLOCKS = 2
+LEAK_RELTOL = 1e-5                                      # tighter than the header's 1e-4, see leak_deck
 
 
 def bisection(name, span, vdd):
@@ -83,6 +87,40 @@ def hold_deck(header, netlist, vdd, code, offset, edge=trim.EDGE):
     return trim.circuit(header, netlist, vdd, code, sides, edge=edge) + "\n".join(control)
 
 
+def leak_levels(vdd):
+    """Input pairs of the leak deck: inp steps from VSS to VDD while inn mirrors it."""
+    pairs = []
+    for fraction in LEAK_LEVELS:
+        positive, negative = fraction * vdd, (1 - fraction) * vdd
+        if abs(positive - negative) < LEAK_SPLIT:
+            positive, negative = vdd / 2 + LEAK_SPLIT / 2, vdd / 2 - LEAK_SPLIT / 2
+        pairs.append((positive, negative))
+    return pairs
+
+
+def leak_deck(header, netlist, vdd, code, edge=trim.EDGE):
+    """Mean current of each input source over whole clocks with the strobe running.
+
+    The kickback of every strobe edge returns within a clock, so the mean over whole clocks leaves
+    only the DC load on the top plates. The first clock is left out while the latch finds its state.
+    At the header's reltol of 1e-4 Gear integration loses enough of the kickback charge to read as
+    about 25 pA with either sign on a thick-oxide pair, which has no gate current at all; at 1e-5 that
+    error falls to a few pA."""
+    pairs = leak_levels(vdd)
+    start, stop = trim.PERIOD, (1 + LEAK_CLOCKS) * trim.PERIOD
+    control = [".control", "set num_threads=1", f"option reltol={LEAK_RELTOL:g}",
+               "save vsense_p#branch vsense_n#branch"]
+    for index, (positive, negative) in enumerate(pairs):
+        control += [f"alter vinp dc = {positive:.6g}",
+                    f"alter vinn dc = {negative:.6g}",
+                    f"tran 200n {stop:g}",
+                    f"meas tran leak_p_{index} avg i(vsense_p) from={start:g} to={stop:g}",
+                    f"meas tran leak_n_{index} avg i(vsense_n) from={start:g} to={stop:g}"]
+    control += [".endc", ".end", ""]
+    first = tuple(f"{volts:.6g}" for volts in pairs[0])
+    return trim.circuit(header, netlist, vdd, code, first, edge=edge, sensed=True) + "\n".join(control)
+
+
 def offset_of(found, name):
     low, high, low_moved, high_moved, unsettled = ngspice.need(
         found, *(f"{name}_{word}" for word in ("low", "high", "low_moved", "high_moved", "unsettled")))
@@ -109,6 +147,10 @@ def main():
     expected = [int(step > 0) for step in HOLD_INPUTS[:-1]]
     errors = sum(trim.level(decided, vdd) != want for (decided, _, _), want in zip(held, expected))
 
+    found = ngspice.values(trim.run_nudged(lambda edge: leak_deck(header, netlist, vdd, code, edge),
+                                           folder, "leak"))
+    leak = trim.input_leak(found, len(LEAK_LEVELS))
+
     print(f"trim_code = {code}")
     print(f"offset_trimmed_mv = {abs(trimmed) * 1e3:.4f}")
     print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.4f}")
@@ -116,6 +158,7 @@ def main():
     print(f"offset_untrimmed_signed_mv = {untrimmed * 1e3:.4f}")
     print(f"latch_losses = {trim.latch_losses(held, vdd)}")
     print(f"hold_decision_errors = {errors}")
+    print(f"input_leak_pa = {leak * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 comparator input-referred noise, a .noise estimate at the integration phase
 * ngspice has no periodic noise analysis. We bias one comparator at its integration-phase
-* operating point (strobe high, inputs at VDD/2, integration nodes held 150 mV below VDD and the
-* latch outputs held balanced at VDD through 1 MH chokes, which open above a few kHz), take the
+* operating point (strobe high, inputs at VDD/2, integration nodes held 150 mV below VDD through
+* 1 MH chokes, which open above a few kHz, and the latch outputs held at VDD), take the
 * input-referred noise density of the differential integration nodes, and weight it with the
 * sinc^2 response of an integrator that runs for the integration time. A second, clocked
 * comparator gives that time: from the strobe edge until the first latch output has fallen
@@ -27,12 +27,15 @@ vdiff inp_noise plate_p 0 ac 1
 xload_noise load_noise decision_noise vdd 0 sg13g2_buf_1
 
 * integration nodes and latch outputs held at mid-integration
+* The latch outputs sit on zero-volt sources, not chokes. Chokes there left the noise instance's
+* tail node ill-conditioned, and the transient stopped with 'timestep too small' at some corners
+* and time steps. The estimate moved by less than 0.1% where both ran.
 vholdp holdp 0 {vdd - 0.15}
 vholdn holdn 0 {vdd - 0.15}
 lxp xnoise.xp holdp 1meg
 lxn xnoise.xn holdn 1meg
-loutp xnoise.outp vdd 1meg
-loutn xnoise.outn vdd 1meg
+vholdoutp xnoise.outp vdd 0
+vholdoutn xnoise.outn vdd 0
 
 * TRIM AT MID-CODE
 vtrim4 trim4_in 0 {vdd}
@@ -64,7 +67,14 @@ xload_time load_time decision_time vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save vdd strobe_time xtime.outp xtime.outn xtime.xp xtime.xn vholdp#branch
-tran 1n 1u
+* A thick-oxide pair at ss, -40 C integrates for about 1 us, so the run covers the whole strobe half.
+* The chokes stall the first time step at ss, -40 C on the noise instance's tail node, so they are
+* cut to 1 nH for the transient, which does not need them, and restored before the noise analysis.
+alter lxp 1n
+alter lxn 1n
+tran 1n 4.2u
+alter lxp 1meg
+alter lxn 1meg
 let edge = 0.5 * v(vdd)[0]
 let dropped = 0.9 * v(vdd)[0]
 meas tran strobe_edge when v(strobe_time)=$&edge rise=1

@@ -98,6 +98,9 @@ adata [{" ".join(logic_out[22:])}] [{" ".join(f"data{bit}" for bit in reversed(r
 
 * CORE
 xcore inp inn sample strobe {dac_p} {dac_n} {trim_nodes} decision vdd 0 trimsar_core
+* With the switches off the top plates have no DC path, since the comparator's thick-oxide gates
+* draw no current, and the operating point fails at tt and ff_hot. Hold them at mid-supply for it.
+.ic v(xcore.top_p)={vdd / 2:g} v(xcore.top_n)={vdd / 2:g}
 
 .control
 set num_threads=1

@@ -10,20 +10,26 @@ C {lab_pin.sym} -20 400 0 0 {name=l1 lab=strobe}
 C {lab_pin.sym} 20 370 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
-T {M0: long and narrow, so the tail draws about 2.4 uA at tt (1.6 to 2.9 uA
-over the corners) and the input pair stays in weak inversion} -60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 250 0 0 {name=M1 l=0.45u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M0: long and narrow, so it caps the tail current at tt and ff_hot and the input pair
+stays in weak inversion: 0.35 uA a side at tt and 0.72 uA at ff_hot. At ss_cold the
+pair itself sets 14 nA a side (comparator_noise bench)} -60 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 250 0 0 {name=M1 l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 250 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} -180 220 0 1 {name=l6 lab=xp}
 C {lab_pin.sym} -180 280 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} -180 250 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=M2 l=0.45u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=M2 l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 250 0 0 {name=l9 lab=inn}
 C {lab_pin.sym} 220 220 0 1 {name=l10 lab=xn}
 C {lab_pin.sym} 220 280 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 250 0 1 {name=l12 lab=vss}
-T {M1, M2: 3.6 um2 each for 2.9 mV of offset sigma,
-and W/L of 18 keeps them in weak inversion} -260 300 0 0 0.2 0.2 {}
+T {M1, M2: thick oxide, so the DAC top plates carry no gate tunnelling current.
+20 um2 each for 2.7 mV of untrimmed offset sigma (20 samples, tt, 27 C).
+L is 0.5 um, not the 0.45 um minimum, because the kit's 3 nm length mismatch
+moves the threshold of a minimum-length pair by 0.5 mV a nm (2.2 mV sigma),
+and by 0.27 mV a nm at 0.5 um. W/L of 80 keeps them in weak inversion
+(gm/Id 35 at tt) and passes 14 nA a side at ss_cold, so a decision there
+takes about 2.3 us of the 4.17 us strobe half} -260 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 100 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} -180 70 0 1 {name=l14 lab=outn}
@@ -92,7 +98,7 @@ C {lab_pin.sym} -100 780 0 0 {name=l59 lab=trim0}
 C {lab_pin.sym} 0 580 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 0 820 0 1 {name=l61 lab=vss}
 T {OUTPUT INVERTERS} 760 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -50 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -50 0 0 {name=M11 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -50 0 0 {name=l62 lab=outn}
 C {lab_pin.sym} 820 -80 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 820 -20 0 1 {name=l64 lab=set}
@@ -102,7 +108,7 @@ C {lab_pin.sym} 780 100 0 0 {name=l66 lab=outn}
 C {lab_pin.sym} 820 70 0 1 {name=l67 lab=set}
 C {lab_pin.sym} 820 130 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 820 100 0 1 {name=l69 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -50 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -50 0 0 {name=M13 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -50 0 0 {name=l70 lab=outp}
 C {lab_pin.sym} 1020 -80 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1020 -20 0 1 {name=l72 lab=clear}
@@ -113,8 +119,11 @@ C {lab_pin.sym} 1020 70 0 1 {name=l75 lab=clear}
 C {lab_pin.sym} 1020 130 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l77 lab=vss}
 T {M11 to M14: one equal inverter on each latch output. The
-strong NMOS puts the threshold near VDD/3, so the common-mode
-dip of both outputs early in a decision never trips them} 740 150 0 0 0.2 0.2 {}
+strong NMOS puts the threshold near VDD/3 (0.44 V at tt), so the
+common-mode dip of both outputs early in a decision never trips them.
+The losing output falls at the pair current, and a 0.13 um PMOS
+conducted through the whole fall: 134 fC a decision at tt against
+28 fC at 2 um, 41 against 26 nW for the comparator} 740 150 0 0 0.2 0.2 {}
 T {NOR SR LATCH} 1260 -220 0 0 0.3 0.3 {}
 T {Both inverters sit low during reset, so the latch holds the last decision through the reset half} 1260 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -60,59 +60,60 @@ C {lab_pin.sym} 820 -220 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 820 -250 0 1 {name=l40 lab=vss}
 T {MP0 to MP4, MN0 to MN4: minimum inverters, because each drives a static capacitor channel} 0 -180 0 0 0.2 0.2 {}
 T {CAPACITORS ON XP} 0 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MCP4 l=0.28u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MCP4 l=0.45u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l41 lab=xp}
 C {lab_pin.sym} 20 -30 0 1 {name=l42 lab=trim4}
 C {lab_pin.sym} 20 30 0 1 {name=l43 lab=trim4}
 C {lab_pin.sym} 20 0 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MCP3 l=0.28u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MCP3 l=0.45u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l45 lab=xp}
 C {lab_pin.sym} 220 -30 0 1 {name=l46 lab=trim3}
 C {lab_pin.sym} 220 30 0 1 {name=l47 lab=trim3}
 C {lab_pin.sym} 220 0 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MCP2 l=0.28u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MCP2 l=0.45u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l49 lab=xp}
 C {lab_pin.sym} 420 -30 0 1 {name=l50 lab=trim2}
 C {lab_pin.sym} 420 30 0 1 {name=l51 lab=trim2}
 C {lab_pin.sym} 420 0 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP1 l=0.28u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP1 l=0.45u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l53 lab=xp}
 C {lab_pin.sym} 620 -30 0 1 {name=l54 lab=trim1}
 C {lab_pin.sym} 620 30 0 1 {name=l55 lab=trim1}
 C {lab_pin.sym} 620 0 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCP0 l=0.28u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCP0 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l57 lab=xp}
 C {lab_pin.sym} 820 -30 0 1 {name=l58 lab=trim0}
 C {lab_pin.sym} 820 30 0 1 {name=l59 lab=trim0}
 C {lab_pin.sym} 820 0 0 1 {name=l60 lab=vss}
 T {CAPACITORS ON XN} 0 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MCN4 l=0.28u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MCN4 l=0.45u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l61 lab=xn}
 C {lab_pin.sym} 20 220 0 1 {name=l62 lab=trim4_b}
 C {lab_pin.sym} 20 280 0 1 {name=l63 lab=trim4_b}
 C {lab_pin.sym} 20 250 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MCN3 l=0.28u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MCN3 l=0.45u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 250 0 0 {name=l65 lab=xn}
 C {lab_pin.sym} 220 220 0 1 {name=l66 lab=trim3_b}
 C {lab_pin.sym} 220 280 0 1 {name=l67 lab=trim3_b}
 C {lab_pin.sym} 220 250 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MCN2 l=0.28u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MCN2 l=0.45u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 250 0 0 {name=l69 lab=xn}
 C {lab_pin.sym} 420 220 0 1 {name=l70 lab=trim2_b}
 C {lab_pin.sym} 420 280 0 1 {name=l71 lab=trim2_b}
 C {lab_pin.sym} 420 250 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MCN1 l=0.28u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MCN1 l=0.45u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 250 0 0 {name=l73 lab=xn}
 C {lab_pin.sym} 620 220 0 1 {name=l74 lab=trim1_b}
 C {lab_pin.sym} 620 280 0 1 {name=l75 lab=trim1_b}
 C {lab_pin.sym} 620 250 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MCN0 l=0.28u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MCN0 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 250 0 0 {name=l77 lab=xn}
 C {lab_pin.sym} 820 220 0 1 {name=l78 lab=trim0_b}
 C {lab_pin.sym} 820 280 0 1 {name=l79 lab=trim0_b}
 C {lab_pin.sym} 820 250 0 1 {name=l80 lab=vss}
-T {MCP0 to MCP4, MCN0 to MCN4: 2^k fingers of 0.15 x 0.28 um each. One finger moves about 0.4 fF between
-the nodes, which is about 0.6 mV of offset at 27 C (1.25 mV a code on average, +-19 mV over the codes).
+T {MCP0 to MCP4, MCN0 to MCN4: 2^k fingers of 0.15 x 0.45 um each. One finger moves about 0.7 fF between
+the nodes, which is about 0.6 mV of offset at 27 C (1.22 mV a code on average, +-19.5 mV over the codes,
+7 sigma of the untrimmed offset; 20 samples, tt).
 Equal fingers keep the binary ratio exact in the model, so the code stays monotonic.} 0 330 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -500 0 0 {name=p1 lab=xp}
 C {iopin.sym} -300 -460 0 0 {name=p2 lab=xn}

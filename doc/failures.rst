@@ -40,6 +40,49 @@ DAC
   ``dnl_msb_lsb = -1267``. The bench now prints its figures only when every read succeeded, and
   ``tests/test_dac.py`` covers the case.
 
+Comparator
+----------
+
+- **Latch drawing 16 uA.** A PMOS of the NOR SR latch was wired to the wrong node, and the latch
+  drew 16 uA. With the wiring mended it draws only leakage between edges.
+- **Latch balanced after the operating point.** The operating point left the SR latch midway
+  between its states, and the first decision of a deck depended on the solver. The comparator
+  benches set ``.nodeset v(decision)=0``.
+- **Timestep too small at -40 C.** The latch runs on nanoamperes, and transients stopped while it
+  regenerated. The comparator decks cut ``abstol`` to 0.1 pA. About one deck in a thousand still
+  stops at one exact input and edge, so such a deck runs again with the clock edge 0.1 ns
+  slower, at most twice, and the log keeps each attempt.
+- **Offset that moved with the time step.** At the default ``trtol`` of 7, truncation error moved
+  the decision point by up to 0.2 mV. The comparator decks use ``trtol=1``, and the offset then
+  repeats within the search resolution.
+- **Noise referred to the wrong point.** The first noise estimate was not taken at the
+  integration nodes. It is now read there, differentially, and weighted with the integrator's
+  sinc response over the measured integration time.
+- **Top plates loaded by gate tunnelling.** The thin-oxide input pair drew 0.64 nA at tt and
+  3.6 nA at ff, 85 C from the top plates while the bits were decided, and the converter's INL
+  was 1.64 LSB at ff_hot. The pair is thick-oxide (40/0.5 um), and the comparator bench reads
+  4 to 7 pA from either input. The converter's INL at ff_hot is 0.00 LSB.
+- **Offset of a minimum-length thick-oxide pair.** At L = 0.45 um the untrimmed sigma was
+  4.1 mV, not the 2.8 mV its area promised, because the kit's fixed 3 nm length mismatch moves
+  that device's threshold by 0.52 mV a nanometre. At 0.5 um it moves 0.27 mV a nanometre, and
+  the sigma is 2.7 mV.
+- **Longer thick-oxide pair too slow.** With L of 1 to 2 um the pair decided in 2.5 to 3.5 us at
+  ss_cold, or not at all, within the 4.17 us strobe half. At 0.5 um and 40 um width it passes
+  14 nA a side and decides in about 2.3 us.
+- **Comparator power up from 18 to 41 nW.** With the slower pair the losing latch output falls
+  at the pair current, and the 0.13 um PMOS of the output inverter conducted through the whole
+  fall (134 fC a decision at tt). That PMOS is 2 um long, and the comparator draws 26 nW.
+- **Trim step shrunk to 1.04 mV.** The larger pair added drain capacitance on the integration
+  nodes. The trim fingers are 0.15 x 0.45 um, for 1.22 mV a code.
+- **Input leakage read as 26 pA of either sign.** Gear at ``reltol=1e-4`` lost part of the
+  kickback charge in the mean over whole clocks. The leak deck runs at ``reltol=1e-5``.
+- **Noise deck stopped at ss_cold.** The 1 MH chokes that hold the integration nodes left the
+  tail of the noise instance ill-conditioned in the transient. They are cut to 1 nH for the
+  transient and restored for ``.noise``, and the latch outputs sit on zero-volt sources.
+- **Converter operating point failed at tt and ff_hot.** Once the comparator's gates drew no
+  current, the top plates had no DC path with the switches off. The converter deck puts both
+  top plates at VDD/2 with ``.ic`` for the operating point.
+
 Sampling switch
 ---------------
 

@@ -188,3 +188,50 @@ def test_other_failure_is_not_retried(monkeypatch):
     with pytest.raises(ngspice.SimulationError):
         trim.run_nudged(lambda edge: edge, ".", "step")
     assert len(edges) == 1
+
+
+# INPUT LEAK
+def leaks(*pairs):
+    found = {}
+    for index, (positive, negative) in enumerate(pairs):
+        found[f"leak_p_{index}"] = positive
+        found[f"leak_n_{index}"] = negative
+    return found
+
+
+def test_input_leak_known_answer():
+    found = leaks((12e-12, -3e-12), (-40e-12, 8e-12), (5e-12, 1e-12))
+    assert trim.input_leak(found, 3) == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("pairs", [
+    [(-90e-12, 2e-12), (1e-12, 3e-12)],     # worst on inp at the first level
+    [(1e-12, 3e-12), (2e-12, 90e-12)],      # worst on inn at the last level
+])
+def test_input_leak_takes_the_worst(pairs):
+    assert trim.input_leak(leaks(*pairs), 2) == pytest.approx(90e-12)
+    assert trim.input_leak(leaks(*reversed(pairs)), 2) == pytest.approx(90e-12)
+
+
+@pytest.mark.parametrize("dropped", ["leak_p_0", "leak_n_2"])
+def test_input_leak_missing_value_fails(dropped):
+    found = leaks((1e-12, 2e-12), (3e-12, 4e-12), (5e-12, 6e-12))
+    del found[dropped]
+    with pytest.raises(ngspice.SimulationError):
+        trim.input_leak(found, 3)
+
+
+def test_input_leak_unfinished_value_fails():
+    with pytest.raises(ngspice.SimulationError):
+        trim.input_leak(leaks((1e-12, float("nan"))), 1)
+
+
+def test_input_leak_counts_every_level():
+    with pytest.raises(ngspice.SimulationError):
+        trim.input_leak(leaks((1e-12, 2e-12)), 2)
+
+
+@pytest.mark.parametrize("levels", [0, -1])
+def test_input_leak_needs_a_level(levels):
+    with pytest.raises(ValueError):
+        trim.input_leak(leaks((1e-12, 2e-12)), levels)

@@ -74,12 +74,13 @@ def buffer_cell(netlist_text):
     return found.group(0)
 
 
-def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE):
+def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE, sensed=False):
     """Comparator bench circuit: the comparator, its strobe and trim buffers, sources and load.
 
     inputs is a pair of source lines' values for the positive and negative side (a DC level or a
     PWL). The comparator is the first instance of the deck, so it takes the first mismatch draws
-    and keeps the same sample in every deck written here."""
+    and keeps the same sample in every deck written here. With sensed=True a zero-volt source
+    (vsense_p, vsense_n) sits between each top plate and its comparator pin."""
     header, netlist = Path(header), Path(netlist)
     text = netlist.read_text()
     positive, negative = inputs
@@ -116,12 +117,19 @@ def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE):
     lines += [
         "",
         "* INPUTS FROM THE DAC TOP PLATES",
+    ]
+    plates = ("plate_p", "plate_n") if sensed else ("inp", "inn")
+    lines += [
         f"vinp source_p 0 {positive}",
         f"vinn source_n 0 {negative}",
-        f"rinp source_p inp {SOURCE_OHMS:g}",
-        f"rinn source_n inn {SOURCE_OHMS:g}",
-        f"cinp inp 0 {TOP_PLATE:g}",
-        f"cinn inn 0 {TOP_PLATE:g}",
+        f"rinp source_p {plates[0]} {SOURCE_OHMS:g}",
+        f"rinn source_n {plates[1]} {SOURCE_OHMS:g}",
+        f"cinp {plates[0]} 0 {TOP_PLATE:g}",
+        f"cinn {plates[1]} 0 {TOP_PLATE:g}",
+    ]
+    if sensed:
+        lines += [f"vsense_p {plates[0]} inp 0", f"vsense_n {plates[1]} inn 0"]
+    lines += [
         "",
         "* LOGIC INPUT ON THE DECISION",
         "xload load decision vdd 0 sg13g2_buf_1",
@@ -209,3 +217,11 @@ def latch_losses(held, vdd):
         if value == 1 and lowest < vdd / 2 or value == 0 and highest > vdd / 2:
             losses += 1
     return losses
+
+
+def input_leak(found, levels):
+    """Worst mean current drawn from either input, over the levels leak_p_0 .. leak_n_{levels - 1}."""
+    if levels < 1:
+        raise ValueError(f"a leak check needs at least one input level, not {levels}")
+    names = [f"leak_{side}_{index}" for index in range(levels) for side in "pn"]
+    return max(abs(current) for current in ngspice.need(found, *names))
