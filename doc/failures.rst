@@ -117,9 +117,9 @@ Sampling switch
      overshoot above.
   2. Bit 9 driver resized: the sampling device within VDD at tt, and -5 mV left from the pgate and
      cascode nodes.
-  3. Holding capacitors and slower edges on the cascode and pgate nodes (Ck, Cpw): -1.25 mV at
-     tt, -1.78 mV at ss_cold and -1.24 mV at ff_hot, worst on Mar, Mfol and Mcas (sampler,
-     schematic).
+  3. Holding capacitors and slower edges on the cascode and pgate nodes (Ck, Cpw): -1.26 mV at
+     tt, -1.77 mV at ss_cold and -1.18 mV at ff_hot, worst on Mar and Mcas (sampler, schematic,
+     with the thick-oxide comparator as load).
 
   What is left is edge feedthrough of the switch's own logic. A falling gate pushes a node that is
   held low through a weak path about 1 mV below VSS while a device on that node has a terminal on
