@@ -26,7 +26,8 @@ No block is drawn yet, so every figure below comes from the schematic, and none 
 extracted layout. The model is not built, so no figure comes from it. Each figure was printed by
 `signoff sim signoff/trimsar.toml BENCH --corner CORNER` (for the array,
 `signoff sim signoff/sar_dac.toml dac --samples 20`) on the sources of this revision. These are
-the benches that `signoff run` judges in CI, with the same seeds.
+the benches that `signoff run` judges in CI, with the same seeds, and the CI run on a clean clone
+printed the same row figures.
 
 Codes of the eight DC inputs at tt after the trim search (trim code 15), from the `converter`
 run at tt:
@@ -50,7 +51,7 @@ The same run gives 771 at +0.5 VDD and 251 at -0.5 VDD, and the top plates stay 
 | `droop`, 2.5% and 5% from either rail | at most 1.0 LSB | 0.003 | 0.013 | 0.034 | `droop` | met |
 | `offset_trimmed`, worst of 20 samples at tt | at most 4.0 mV | 1.86 at -40 C, 1.19 at 27 C, 2.21 at 85 C | | | `comparator` | met |
 | `offset_untrimmed`, 20 samples at tt, 27 C | reported | worst 6.00 mV, sigma 2.69 mV | | | `comparator` | reported |
-| `comparator_noise`, a .noise estimate | reported | 149 uV | 122 uV | 182 uV | `comparator_noise` | reported |
+| `comparator_noise`, a .noise estimate | reported | 146 uV | 118 uV | 178 uV | `comparator_noise` | reported |
 | `dnl_msb`, mean +- 3 sigma of 20 samples at tt | within +-0.5 LSB | -0.39 to +0.39 LSB | | | `dac` | met on the schematic, pending until the array is drawn |
 
 The rows of the model, the trim tester, the logic bench and the control-logic flow have no
@@ -71,7 +72,8 @@ thin-oxide pair it replaced.
 ### Run time
 
 One `converter` run takes 207 s of CPU at tt, 225 s at ss_cold and 196 s at ff_hot. The whole
-CI run (`.ci/run` on a clean clone) took CI_TIME.
+CI run (`.ci/run` on a clean clone with an empty `HOME`, 8 cores) took 2661 s of CPU and 390 s
+of wall time.
 
 ## Ports
 
