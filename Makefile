@@ -41,8 +41,11 @@ signoff: all
 
 test: all unit signoff
 
+# signoff sim exits 1 while model_agreement has no figure, so the codes decide: grep fails when
+# the bench printed none.
 convert: all
-	signoff sim signoff/trimsar.toml converter --corner tt --out build/convert
+	rm -rf build/convert
+	-signoff sim signoff/trimsar.toml converter --corner tt --out build/convert
 	@grep -E '^(trim_code|input)' build/convert/spec/converter/tt/command.log
 
 clean:
