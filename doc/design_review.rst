@@ -8,7 +8,9 @@ of the specification was eased by any fix.
 
 Severity is *serious* where the case breaks a binding row or the silicon, and *minor* otherwise.
 "Pending" in the last column means the part that covers the case is not built yet and the case is
-on the pending list.
+on the pending list. Figures in the failing-case column are the reviewers' hand calculations
+from the plan, not runs. Every run named here simulates the schematic, since no block is drawn
+and the model is not built.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +37,7 @@ on the pending list.
        sampling and to VSS in hold; cascode node held at VDD while sampling.
      - ``sampler.stress_headroom_mv`` at three corners with inputs 2.5% and 5% from either rail.
        The row is still open at about -1 mV (see the design failures notes). A copy with the
-       sampling device's bulk on VSS gave -946 mV at ss_cold, but that slip can be planted as a
+       sampling device's bulk on VSS gave -946 mV (sampler at ss_cold, schematic), but that slip can be planted as a
        fault only once the row passes.
    * - 3
      - Thick-oxide device with body effect: Vth near 1.02 V against 0.90 V of boosted Vgs at ss,

@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the converter was built, with its cause and the fix that was kept.
+Each failure met while the converter was built, with its cause and the fix that was kept. Every
+figure here comes from an ngspice run of the schematic, named by its bench and corner; none is
+from an extracted layout or from the model.
 
 Logic and co-simulation
 -----------------------
@@ -23,16 +25,17 @@ DAC
 ---
 
 - **Top plate below VSS at the MSB step.** When bit 9 fell as bit 8 rose, a minimum PMOS in the
-  bit 9 driver let bit 8's NMOS win, and the top plate dipped 218 mV below a 5% input. The bit 9
-  PMOS was widened to 0.9 um and later to 1.5 um, and the dip is under 12 mV in every case run.
+  bit 9 driver let bit 8's NMOS win, and the top plate dipped 218 mV below a 5% input (converter, tt).
+  The bit 9 PMOS was widened to 0.9 um and later to 1.5 um, and the dip is under 12 mV in every
+  converter and dac run since (``dac.dip_mv`` at most 7.8 mV over 20 samples at tt).
 - **Top plate past the previous sample at the preset.** When bits 8 to 0 rose together at the
   preset, they lifted bit 9's plate through the floating top plate, and a minimum bit 9 NMOS let
-  the top plate overshoot the previous sample by 120 mV. The sampling device then saw about
+  the top plate overshoot the previous sample by 120 mV (sampler, tt). The sampling device then saw about
   90 mV more than VDD (sampler at tt before the change). The bit 9 NMOS is 0.4 um, close to its
   PMOS in current; much wider, its own fall made the top plate undershoot instead.
 - **Charge drift on floating top plates.** With Gear integration, the kit's cap_cmim (55 mOhm in
   series with each unit) loses charge from a floating node at a rate that depends on the maximum
-  time step: about 3.5 mV in 100 us at 0.1 us steps and 0.5 mV at 0.5 us. The drift is the same
+  time step: about 3.5 mV in 100 us at 0.1 us steps and 0.5 mV at 0.5 us (dac, tt). The drift is the same
   on both plates to within 0.02 mV, so it does not reach the differential figures. The dac bench
   reads each level from a line through its settled window, and the droop bench judges only the
   differential drift.
@@ -44,7 +47,7 @@ Comparator
 ----------
 
 - **Latch drawing 16 uA.** A PMOS of the NOR SR latch was wired to the wrong node, and the latch
-  drew 16 uA. With the wiring mended it draws only leakage between edges.
+  drew 16 uA (comparator, tt). With the wiring mended it draws only leakage between edges.
 - **Latch balanced after the operating point.** The operating point left the SR latch midway
   between its states, and the first decision of a deck depended on the solver. The comparator
   benches set ``.nodeset v(decision)=0``.
@@ -53,28 +56,29 @@ Comparator
   stops at one exact input and edge, so such a deck runs again with the clock edge 0.1 ns
   slower, at most twice, and the log keeps each attempt.
 - **Offset that moved with the time step.** At the default ``trtol`` of 7, truncation error moved
-  the decision point by up to 0.2 mV. The comparator decks use ``trtol=1``, and the offset then
+  the decision point by up to 0.2 mV (comparator, tt). The comparator decks use ``trtol=1``, and the offset then
   repeats within the search resolution.
 - **Noise referred to the wrong point.** The first noise estimate was not taken at the
   integration nodes. It is now read there, differentially, and weighted with the integrator's
   sinc response over the measured integration time.
 - **Top plates loaded by gate tunnelling.** The thin-oxide input pair drew 0.64 nA at tt and
-  3.6 nA at ff, 85 C from the top plates while the bits were decided, and the converter's INL
-  was 1.64 LSB at ff_hot. The pair is thick-oxide (40/0.5 um), and the comparator bench reads
-  4 to 7 pA from either input. The converter's INL at ff_hot is 0.00 LSB.
+  3.6 nA at ff, 85 C from the top plates while the bits were decided (comparator leak deck), and
+  the converter's INL was 1.64 LSB at ff_hot (converter). The pair is thick-oxide (40/0.5 um), and the comparator bench reads
+  4 to 7 pA from either input (20 samples, tt). The converter's INL at ff_hot is 0.00 LSB.
 - **Offset of a minimum-length thick-oxide pair.** At L = 0.45 um the untrimmed sigma was
-  4.1 mV, not the 2.8 mV its area promised, because the kit's fixed 3 nm length mismatch moves
+  4.1 mV (comparator, 20 samples, tt), not the 2.8 mV its area promised, because the kit's fixed 3 nm length mismatch moves
   that device's threshold by 0.52 mV a nanometre. At 0.5 um it moves 0.27 mV a nanometre, and
-  the sigma is 2.7 mV.
+  the sigma is 2.7 mV (same bench).
 - **Longer thick-oxide pair too slow.** With L of 1 to 2 um the pair decided in 2.5 to 3.5 us at
-  ss_cold, or not at all, within the 4.17 us strobe half. At 0.5 um and 40 um width it passes
+  ss_cold, or not at all (one-off transients of the comparator alone, not kept as a bench), within the 4.17 us strobe half. At 0.5 um and 40 um width it passes
   14 nA a side and decides in about 2.3 us.
 - **Comparator power up from 18 to 41 nW.** With the slower pair the losing latch output falls
   at the pair current, and the 0.13 um PMOS of the output inverter conducted through the whole
-  fall (134 fC a decision at tt). That PMOS is 2 um long, and the comparator draws 26 nW.
+  fall (134 fC a decision at tt). That PMOS is 2 um long, and the comparator draws 26 nW. These
+  figures come from one-off transients of the comparator alone at tt, not kept as a bench.
 - **Trim step shrunk to 1.04 mV.** The larger pair added drain capacitance on the integration
-  nodes. The trim fingers are 0.15 x 0.45 um, for 1.22 mV a code.
-- **Input leakage read as 26 pA of either sign.** Gear at ``reltol=1e-4`` lost part of the
+  nodes. The trim fingers are 0.15 x 0.45 um, for 1.22 mV a code (comparator, 20 samples, tt).
+- **Input leakage read as 26 pA of either sign (comparator leak deck, tt).** Gear at ``reltol=1e-4`` lost part of the
   kickback charge in the mean over whole clocks. The leak deck runs at ``reltol=1e-5``.
 - **Noise deck stopped at ss_cold.** The 1 MH chokes that hold the integration nodes left the
   tail of the noise instance ill-conditioned in the transient. They are cut to 1 nH for the
@@ -88,7 +92,7 @@ Sampling switch
 
 - **Gate far above the top plate at a rail-to-rail step.** The boosted gate rose within
   nanoseconds while the top plate, preset to the previous sample at the other rail, followed in
-  about 0.13 us. Min is now long and weak, so the well and the boost capacitor rise no faster than
+  about 0.13 us (sampler, tt). Min is now long and weak, so the well and the boost capacitor rise no faster than
   the top plate can follow.
 - **Well below VSS as sampling starts.** The input side jumps when the gate is boosted, and a well
   already released was kicked below VSS. Mbot now holds the well on VSS until the gate is boosted,
@@ -106,17 +110,17 @@ Sampling switch
 - **Slow sampler deck.** A small maximum step in ``.tran`` made ngspice step finely through all
   630 us. The deck gives 200 ns and lets the edges set the step, so a run takes under a minute.
 - **False overshoot from Gear integration.** At its default truncation tolerance, Gear let a node
-  that a PMOS charges to VDD overshoot the rail by up to 1.6 mV at the end of the ramp, which the
+  that a PMOS charges to VDD overshoot the rail by up to 1.6 mV at the end of the ramp (sampler), which the
   stress figure read as real. The sampler uses trapezoidal integration, which agrees with Gear at
   ``trtol=1`` on every real edge overshoot within 0.1 mV.
 - **A loop variable named c.** The sampler's control script read ``c`` as the speed of light,
   which ngspice's control language predefines, so the deck uses other names.
 - **Stress headroom of about -1 mV remains.** ``switch_stress`` was missed three times:
 
-  1. First cut: -90 mV at tt, -87 mV at ss_cold and -101 mV at ff_hot, from the bit 9 preset
-     overshoot above.
+  1. First cut: -90 mV at tt, -87 mV at ss_cold and -101 mV at ff_hot (sampler), from the bit 9
+     preset overshoot above.
   2. Bit 9 driver resized: the sampling device within VDD at tt, and -5 mV left from the pgate and
-     cascode nodes.
+     cascode nodes (sampler, tt).
   3. Holding capacitors and slower edges on the cascode and pgate nodes (Ck, Cpw): -1.26 mV at
      tt, -1.77 mV at ss_cold and -1.18 mV at ff_hot, worst on Mar and Mcas (sampler, schematic,
      with the thick-oxide comparator as load).

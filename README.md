@@ -66,8 +66,8 @@ Other figures of the same runs:
 | Switch on-resistance, worst | 9.3 kOhm | 12.4 kOhm | 8.3 kOhm |
 | Droop 10% from either rail | 0.006 LSB | 0.010 LSB | 0.028 LSB |
 
-The comparator draws 4 to 7 pA from either input at tt (20 samples), against 640 pA with the
-thin-oxide pair it replaced.
+The comparator bench at tt reads 4 to 7 pA drawn from either input over its 20 samples, against
+640 pA with the thin-oxide pair it replaced (same bench, schematic).
 
 ### Run time
 
