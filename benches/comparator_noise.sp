@@ -21,8 +21,8 @@ xstrobe_on strobe_on strobe_on_in vdd 0 sg13g2_buf_1
 vcommon source_noise 0 {vdd/2}
 rinp_noise source_noise plate_p 10k noisy=0
 rinn_noise source_noise inn_noise 10k noisy=0
-cinp_noise plate_p 0 6.45p
-cinn_noise inn_noise 0 6.45p
+* array at mid-scale
+xarray_noise plate_p inn_noise vdd 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 sar_dac
 vdiff inp_noise plate_p 0 ac 1
 xload_noise load_noise decision_noise vdd 0 sg13g2_buf_1
 
@@ -57,8 +57,8 @@ vinp_time source_time_p 0 {vdd/2 + 0.25m}
 vinn_time source_time_n 0 {vdd/2 - 0.25m}
 rinp_time source_time_p inp_time 10k
 rinn_time source_time_n inn_time 10k
-cinp_time inp_time 0 6.45p
-cinn_time inn_time 0 6.45p
+* array at mid-scale
+xarray_time inp_time inn_time vdd 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 sar_dac
 xload_time load_time decision_time vdd 0 sg13g2_buf_1
 
 * settle the SR latches, which the operating point leaves balanced

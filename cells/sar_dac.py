@@ -6,13 +6,6 @@ BITS = 10
 UNIT_W = "2u"  # 6.32 fF with its edge, 3 sigma DNL at mid-scale 0.34 LSB from the kit's matching
 UNIT_L = "2u"
 
-# WIRE LOAD ESTIMATES
-# Until the array is drawn. The top plate of one array carries its TopMetal1 route over the units
-# and out to the switch and comparator, within the 130 fF (2% of the array) that the gain error
-# allows. A bottom plate carries its Metal5 plate edge and the runs between the units of its bit.
-TOP_WIRE_FF = 50
-BOTTOM_WIRE_FF_PER_UNIT = 0.4
-
 
 def side(name, top, codes):
     lines = [f"* {name.upper()} ARRAY"]
@@ -22,10 +15,11 @@ def side(name, top, codes):
         lines.append(f"x{name}_driver{bit} {codes}{bit} {bottom} vdd vss {driver}")
         for unit in range(2 ** bit):
             lines.append(f"x{name}_unit{bit}_{unit} {top} {bottom} cap_cmim w={UNIT_W} l={UNIT_L}")
-        load = BOTTOM_WIRE_FF_PER_UNIT * 2 ** bit
-        lines.append(f"x{name}_wire{bit} {bottom} vss cparasitic c={load:g}f")
-    lines.append(f"x{name}_termination {top} vss cap_cmim w={UNIT_W} l={UNIT_L}")
-    lines.append(f"x{name}_top_wire {top} vss cparasitic c={TOP_WIRE_FF}f")
+
+    # The terminating unit sits on VSS through a driver held low, so it sees the same bottom-plate
+    # path as bit 0.
+    lines.append(f"x{name}_driver_termination vdd bottom_{name}t vdd vss dac_driver")
+    lines.append(f"x{name}_termination {top} bottom_{name}t cap_cmim w={UNIT_W} l={UNIT_L}")
     return lines
 
 

@@ -154,6 +154,19 @@ def test_comparator_is_the_first_instance(tmp_path):
     assert "vtrim4 trim4_in 0 1.2" in deck and "vtrim0 trim0_in 0 0" in deck
 
 
+@pytest.mark.parametrize("sensed, plates", [(False, "inp inn"), (True, "plate_p plate_n")])
+def test_inputs_carry_the_array_at_mid_scale(tmp_path, sensed, plates):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
+    deck = trim.circuit(header, netlist, 1.2, 16, ("0.6", "0.6"), sensed=sensed)
+    arrays = re.findall(r"(?im)^x\S*\s.*\ssar_dac$", deck)
+    codes = "vdd" + " 0" * 9 + " 0" + " vdd" * 9
+    assert arrays == [f"xarray {plates} {codes} vdd 0 sar_dac"]
+    assert not re.search(r"(?im)^c\S*\s+(inp|inn|plate_p|plate_n)\s", deck)
+
+
 # STALLED STEPS
 def stalling(failures, message="doAnalyses: TRAN:  Timestep too small; trouble with node"):
     edges = []

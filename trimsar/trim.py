@@ -13,7 +13,7 @@ TRIM_TEMP = 27
 PERIOD = 8.33e-6                  # 120 kHz clock
 HALF = PERIOD / 2                 # strobe is high in the second half
 SOURCE_OHMS = 10e3
-TOP_PLATE = 6.45e-12              # DAC array on each comparator input
+MID_SCALE = ["vdd"] + ["0"] * 9 + ["0"] + ["vdd"] * 9   # dac_p9..0, dac_n9..0 at code 512
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 EDGE = 1e-9                       # rise and fall of the clock into the strobe buffer
 NUDGE = 0.1e-9                    # edge change between attempts of one deck
@@ -75,11 +75,12 @@ def buffer_cell(netlist_text):
 
 
 def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE, sensed=False):
-    """Comparator bench circuit: the comparator, its strobe and trim buffers, sources and load.
+    """Comparator bench circuit: the comparator, its strobe and trim buffers, sources and the DAC array.
 
     inputs is a pair of source lines' values for the positive and negative side (a DC level or a
     PWL). The comparator is the first instance of the deck, so it takes the first mismatch draws
-    and keeps the same sample in every deck written here. With sensed=True a zero-volt source
+    and keeps the same sample in every deck written here. The netlist must hold the sar_dac array,
+    which loads the inputs at mid-scale as it does in a conversion. With sensed=True a zero-volt source
     (vsense_p, vsense_n) sits between each top plate and its comparator pin."""
     header, netlist = Path(header), Path(netlist)
     text = netlist.read_text()
@@ -124,8 +125,9 @@ def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE, sensed=Fal
         f"vinn source_n 0 {negative}",
         f"rinp source_p {plates[0]} {SOURCE_OHMS:g}",
         f"rinn source_n {plates[1]} {SOURCE_OHMS:g}",
-        f"cinp {plates[0]} 0 {TOP_PLATE:g}",
-        f"cinn {plates[1]} 0 {TOP_PLATE:g}",
+        "",
+        "* DAC ARRAY AT MID-SCALE",
+        f"xarray {plates[0]} {plates[1]} {' '.join(MID_SCALE)} vdd 0 sar_dac",
     ]
     if sensed:
         lines += [f"vsense_p {plates[0]} inp 0", f"vsense_n {plates[1]} inn 0"]
