@@ -19,7 +19,7 @@ xdut top_p top_n dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 
 * Comparator input, sampling-switch junction and their wires, estimated until those cells load
 * this bench
 .param bench_load=20f
-.csparam bench_load={bench_load}
+.csparam bench_load={bench_load*cap_cpara}
 xload_p top_p 0 cparasitic c={bench_load}
 xload_n top_n 0 cparasitic c={bench_load}
 

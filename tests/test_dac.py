@@ -106,7 +106,7 @@ def run_bench_measurement(tmp_path, weights=None, stop=None, sides=None, **shape
     top_p, top_n, dac_p8 = waveforms(*(sides or halves(weights)), **shape)
     deck = "\n".join([
         "dac bench measurement on known waveforms",
-        f".param vdd={VDD}",
+        f".param vdd={VDD} cap_cpara=1",
         *params,
         "Vsupply vdd 0 {vdd}",
         f"Vtop_p top_p 0 {pwl(top_p)}",
