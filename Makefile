@@ -31,6 +31,12 @@ build/cosim/sar_logic.vvp: rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ rtl/sar_logic_cosim.sv rtl/sar_logic.sv
 
+# LAYOUT RULES
+.PHONY: rules
+rules: layout
+	@ls build/layout/*.gds >/dev/null 2>&1 || { echo "rules: build/layout/ holds no GDS" >&2; exit 1; }
+	$(PYTHON) -m trimsar.layout_rules build/layout/*.gds
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -39,7 +45,7 @@ signoff: all
 	signoff run signoff/trimsar.toml
 	signoff run signoff/sar_dac.toml
 
-test: all unit signoff
+test: all unit rules signoff
 
 # signoff sim exits 1 while model_agreement has no figure, so the codes decide: grep fails when
 # the bench printed none.
@@ -47,6 +53,23 @@ convert: all
 	rm -rf build/convert
 	-signoff sim signoff/trimsar.toml converter --corner tt --out build/convert
 	@grep -E '^(trim_code|input)' build/convert/spec/converter/tt/command.log
+
+# CORNER CROSSINGS
+# Kept out of CI. Every run goes ahead when an earlier one misses a row, and the target fails if
+# any did.
+CROSSINGS := slow_cold,fast_hot_low,slow_cold_bcs,fast_hot_wcs,fast_hot_low_wcs
+
+.PHONY: crossings
+crossings: all
+	rm -rf build/crossings
+	status=0; \
+	signoff sim crossings/trimsar.toml sampler droop comparator_noise comparator --corner $(CROSSINGS) \
+		--samples 0 -j 3 --out build/crossings/blocks || status=1; \
+	signoff sim crossings/trimsar.toml comparator --corner ss_cold \
+		--samples 0 -j 3 --out build/crossings/comparator_ss_cold || status=1; \
+	signoff sim crossings/sar_dac.toml dac --corner $(CROSSINGS),ss_cold \
+		--samples 0 -j 3 --out build/crossings/dac || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
