@@ -6,9 +6,9 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists array cosim test unit signoff convert clean
+.PHONY: all netlists array cosim layout test unit signoff convert clean
 
-all: netlists array cosim
+all: netlists array cosim layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -23,6 +23,16 @@ array: cells/sar_dac.spice
 
 cells/sar_dac.spice: cells/sar_dac.py
 	$(PYTHON) cells/sar_dac.py $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/sar_dac.gds
+
+build/layout/sar_dac.gds: layout/sar_dac.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > sar_dac.log 2>&1 < /dev/null
+	@grep -q '^sar_dac.gds written' $(@D)/sar_dac.log || { tail -20 $(@D)/sar_dac.log; exit 1; }
 
 # LOGIC FOR D_COSIM
 cosim: build/cosim/sar_logic.vvp
