@@ -36,6 +36,11 @@ xwire_strobe strobe 0 cparasitic c=5f
 * The boost capacitors start charged, as after any earlier conversion.
 .ic v(top_p)={vdd/2} v(top_n)={vdd/2} v(xsw_p.boost)={vdd} v(xsw_n.boost)={vdd}
 
+* The comparator load's latch runs on nanoamperes, and at ss_cold the transient stopped with
+* "timestep too small" while it decided. The current tolerance is cut to 0.1 pA, as in the
+* comparator decks.
+.option abstol=1e-13
+
 * CONTROL
 xbuf_sample sample sample_ctl vdd 0 sg13g2_buf_1
 xbuf_strobe strobe strobe_ctl vdd 0 sg13g2_buf_1

@@ -59,15 +59,18 @@ The target fails when any run misses a row or gives no figure, and every run is 
      - 85 C
      - wcs
 
-Every block is simulated from its schematic. The DAC array is the generated schematic netlist
-(``cells/sar_dac.spice``), which no longer carries wire estimates. It is not the extracted array,
-which is not drawn yet, so these crossings must be run again once it is.
+Every bench simulates the drawn DAC array from its extraction (capacitance only, from the layout
+that ``make layout`` draws), with the bootstrapped switches, the comparator and the kit buffers
+from their schematics. The comparator benches load their inputs with the same extracted array,
+and the dac bench runs it alone with 20 fF on each top plate standing in for the switch and
+comparator. The sampler and droop decks keep their estimates of the core's own routes (10 fF on
+each top plate), because the core is not drawn yet.
 
 Results
 -------
 
 The figures below come from one run of ``make crossings`` (configurations
-``crossings/trimsar.toml`` and ``crossings/sar_dac.toml``) at commit a2d55c2, which took 7.7
+``crossings/trimsar.toml`` and ``crossings/sar_dac.toml``) at commit cc438fc, which took 10.4
 minutes on three cores. The limit column names the specification's row that a figure answers to.
 The offset row is judged on 20 mismatch samples at ``tt``, and a nominal crossing is held to the
 same 4 mV. At every crossing and at ``ss_cold`` the comparator bench found trim code 15, lost no
@@ -86,19 +89,19 @@ latch decision and made no hold error. Its offset before trim was 0.45 to 0.64 m
    * - ``slow_cold``
      - ``sampler``
      - ``error_lsb``
-     - 0.035 LSB
+     - 0.034 LSB
      - sampled_value, at most 0.5 LSB
      - met
    * - ``slow_cold``
      - ``sampler``
      - ``stress_headroom_mv``
-     - -16.5 mV
+     - -11.81 mV
      - switch_stress, at least 0 mV
      - missed
    * - ``slow_cold``
      - ``droop``
      - ``droop_lsb``
-     - 0.0062 LSB
+     - 0.0056 LSB
      - droop, at most 1 LSB
      - met
    * - ``slow_cold``
@@ -116,31 +119,31 @@ latch decision and made no hold error. Its offset before trim was 0.45 to 0.64 m
    * - ``slow_cold``
      - ``dac``
      - ``dnl_msb_lsb``
-     - -0.0013 LSB
+     - 0.0020 LSB
      - reported (``dnl_msb`` is judged on 20 samples)
      - reported
    * - ``slow_cold``
      - ``dac``
      - ``dip_mv``
-     - 12.3 mV
+     - 2.1 mV
      - reported
      - reported
    * - ``fast_hot_low``
      - ``sampler``
      - ``error_lsb``
-     - 0.008 LSB
+     - 0.016 LSB
      - sampled_value, at most 0.5 LSB
      - met
    * - ``fast_hot_low``
      - ``sampler``
      - ``stress_headroom_mv``
-     - -16.5 mV
+     - -11.08 mV
      - switch_stress, at least 0 mV
      - missed
    * - ``fast_hot_low``
      - ``droop``
      - ``droop_lsb``
-     - 0.0054 LSB
+     - 0.0029 LSB
      - droop, at most 1 LSB
      - met
    * - ``fast_hot_low``
@@ -152,43 +155,43 @@ latch decision and made no hold error. Its offset before trim was 0.45 to 0.64 m
    * - ``fast_hot_low``
      - ``comparator_noise``
      - ``noise_uv_estimate``
-     - 200.9 uV rms
+     - 200.8 uV rms
      - reported (a .noise estimate)
      - reported
    * - ``fast_hot_low``
      - ``dac``
      - ``dnl_msb_lsb``
-     - -0.0015 LSB
+     - 0.0022 LSB
      - reported (``dnl_msb`` is judged on 20 samples)
      - reported
    * - ``fast_hot_low``
      - ``dac``
      - ``dip_mv``
-     - 20.2 mV
+     - 5.0 mV
      - reported
      - reported
    * - ``slow_cold_bcs``
      - ``sampler``
      - ``error_lsb``
-     - 0.096 LSB
+     - 0.087 LSB
      - sampled_value, at most 0.5 LSB
      - met
    * - ``slow_cold_bcs``
      - ``sampler``
      - ``stress_headroom_mv``
-     - -10.7 mV
+     - -6.35 mV
      - switch_stress, at least 0 mV
      - missed
    * - ``slow_cold_bcs``
      - ``droop``
      - ``droop_lsb``
-     - no figure
+     - 0.0124 LSB
      - droop, at most 1 LSB
-     - failed
+     - met
    * - ``slow_cold_bcs``
      - ``comparator``
      - ``offset_trimmed_mv``
-     - 0.49 mV
+     - 0.45 mV
      - offset_trimmed, at most 4 mV
      - met
    * - ``slow_cold_bcs``
@@ -200,31 +203,31 @@ latch decision and made no hold error. Its offset before trim was 0.45 to 0.64 m
    * - ``slow_cold_bcs``
      - ``dac``
      - ``dnl_msb_lsb``
-     - 0.0017 LSB
+     - 0.0066 LSB
      - reported (``dnl_msb`` is judged on 20 samples)
      - reported
    * - ``slow_cold_bcs``
      - ``dac``
      - ``dip_mv``
-     - 12.1 mV
+     - 2.2 mV
      - reported
      - reported
    * - ``fast_hot_wcs``
      - ``sampler``
      - ``error_lsb``
-     - 0.040 LSB
+     - 0.037 LSB
      - sampled_value, at most 0.5 LSB
      - met
    * - ``fast_hot_wcs``
      - ``sampler``
      - ``stress_headroom_mv``
-     - -17.4 mV
+     - -20.47 mV
      - switch_stress, at least 0 mV
      - missed
    * - ``fast_hot_wcs``
      - ``droop``
      - ``droop_lsb``
-     - 0.0029 LSB
+     - 0.0048 LSB
      - droop, at most 1 LSB
      - met
    * - ``fast_hot_wcs``
@@ -236,43 +239,43 @@ latch decision and made no hold error. Its offset before trim was 0.45 to 0.64 m
    * - ``fast_hot_wcs``
      - ``comparator_noise``
      - ``noise_uv_estimate``
-     - 179.1 uV rms
+     - 179.0 uV rms
      - reported (a .noise estimate)
      - reported
    * - ``fast_hot_wcs``
      - ``dac``
      - ``dnl_msb_lsb``
-     - -0.0050 LSB
+     - -0.0031 LSB
      - reported (``dnl_msb`` is judged on 20 samples)
      - reported
    * - ``fast_hot_wcs``
      - ``dac``
      - ``dip_mv``
-     - 13.6 mV
+     - 2.5 mV
      - reported
      - reported
    * - ``fast_hot_low_wcs``
      - ``sampler``
      - ``error_lsb``
-     - 0.026 LSB
+     - 0.029 LSB
      - sampled_value, at most 0.5 LSB
      - met
    * - ``fast_hot_low_wcs``
      - ``sampler``
      - ``stress_headroom_mv``
-     - -18.2 mV
+     - -12.37 mV
      - switch_stress, at least 0 mV
      - missed
    * - ``fast_hot_low_wcs``
      - ``droop``
      - ``droop_lsb``
-     - 0.0044 LSB
+     - 0.0032 LSB
      - droop, at most 1 LSB
      - met
    * - ``fast_hot_low_wcs``
      - ``comparator``
      - ``offset_trimmed_mv``
-     - 0.72 mV
+     - 0.76 mV
      - offset_trimmed, at most 4 mV
      - met
    * - ``fast_hot_low_wcs``
@@ -284,13 +287,13 @@ latch decision and made no hold error. Its offset before trim was 0.45 to 0.64 m
    * - ``fast_hot_low_wcs``
      - ``dac``
      - ``dnl_msb_lsb``
-     - -0.0070 LSB
+     - -0.0035 LSB
      - reported (``dnl_msb`` is judged on 20 samples)
      - reported
    * - ``fast_hot_low_wcs``
      - ``dac``
      - ``dip_mv``
-     - 19.4 mV
+     - 4.9 mV
      - reported
      - reported
    * - ``ss_cold``
@@ -302,37 +305,52 @@ latch decision and made no hold error. Its offset before trim was 0.45 to 0.64 m
    * - ``ss_cold``
      - ``dac``
      - ``dnl_msb_lsb``
-     - -0.0015 LSB
+     - 0.00002 LSB
      - reported (``dnl_msb`` is judged on 20 samples)
      - reported
    * - ``ss_cold``
      - ``dac``
      - ``dip_mv``
-     - 11.3 mV
+     - 2.1 mV
      - reported
      - reported
+
+Every bench gave its figures, and every row met its limit except ``switch_stress``, so the target
+failed on that row alone. The droop deck runs through at ``slow_cold_bcs``, and its 0.0124 LSB
+there is the largest droop of the run.
+
+The droop deck later stopped with "timestep too small" at the locked ``ss_cold`` while its
+comparator load decided, and it now cuts the current tolerance to 0.1 pA as the comparator decks
+do. The droop crossings were run again with that deck (``signoff sim`` of the ``droop`` bench at
+the five crossings, extracted array): 0.0120 LSB at ``slow_cold_bcs``, 0.0063 LSB at
+``slow_cold``, 0.0030 LSB at ``fast_hot_low``, 0.0033 LSB at ``fast_hot_wcs`` and 0.0032 LSB at
+``fast_hot_low_wcs``, all met.
+
+The extracted array puts 53.6 to 54.0 fF on each top plate at the crossings, ``ss_cold``,
+``tt`` and ``ff_hot``, and the two sides differ by at most 0.27 fF (``top_parasitic_p_ff`` and
+``top_parasitic_n_ff``, with the bench's own load taken off). At the crossings and at ``ss_cold``
+the codes reach the rails at 0.987 to 0.988 VDD (``clip_input_vdd``), and bit 8 settles to 0.1 LSB
+in 0.10 to 0.16 us.
+
+The MSB undershoot of the array (``dac.dip_mv``) is reported only. It is 2.1 to 5.0 mV at the
+crossings, largest at low supply on fast devices, against 2.9 mV at ``tt`` and 2.6 mV at
+``ff_hot`` in the same configuration. A top plate that starts 5% above VSS stays above it in
+every case. The first run of these crossings, at commit a2d55c2 on the schematic array without
+wire estimates, read 11.3 to 20.2 mV here and 15.5 mV at ``tt``. In that run switch stress was
+-10.7 to -18.2 mV, and the droop deck stopped with "timestep too small" at ``slow_cold_bcs``.
 
 Misses
 ------
 
-- **Switch stress at every crossing.** ``stress_headroom_mv`` is -10.7 to -18.2 mV, and at every
-  crossing the worst device is the sampling device ``XMsw`` just as the next sampling phase
-  begins. The bottom plates return to the preset before the boosted gate has risen, and the top
-  plate overshoots the previous sample past the supply (``top_p`` reaches 1.0965 V at
-  ``slow_cold`` while the gate is still low). This is the preset overshoot of the design failures
-  notes, and it does not come from the crossings. The same bench at the locked corners
-  (``signoff sim crossings/trimsar.toml sampler --corner tt,ss_cold,ff_hot``) gives -3.5 mV at
-  ``tt``, -12.1 mV at ``ff_hot`` and -17.0 mV at ``ss_cold``. A copy of the array with the wire
-  estimates it carried before (50 fF on each top plate, 0.4 fF a unit on each bottom plate, the
-  terminating unit on VSS) gives -1.77 mV at ``ss_cold`` and -0.92 to -4.21 mV at the crossings,
-  worst at ``fast_hot_wcs`` on ``XMsw``. The ``switch_stress`` row stays out of reach and pending.
-- **Droop deck stopped at slow_cold_bcs.** ngspice stopped with "timestep too small" at
-  406.446 us, blaming the isolation diode of the P switch. At that moment the comparator load is
-  regenerating in clock 9 of the fourth conversion, since at ss and -40 C it integrates
-  for about 1.15 us. A copy of the deck with the strobe edges 0.1 ns slower runs through and
-  gives ``droop_lsb`` = 0.0084 LSB, so the block holds and the failure is numerical. The run
-  stays a failure of ``make crossings``.
-
-The MSB undershoot of the array (``dac.dip_mv``) is reported only. It is 11.3 to 20.2 mV at the
-crossings, largest at low supply on fast devices, against 15.5 mV at ``tt`` in the same
-configuration. A top plate that starts 5% above VSS stays above it in every case.
+- **Switch stress at every crossing.** ``stress_headroom_mv`` is -6.35 to -20.47 mV, and at every
+  crossing the worst device is the sampling device ``XMsw`` of ``xsw_n``, 8 to 15 ns after the
+  third conversion of the sampler deck starts sampling. The conversion before it leaves ``top_n``
+  near VDD, and the bits return to the preset as the boosted gate rises. The preset lifts
+  ``top_n`` 5.6 to 21.0 mV past VDD while the gate of ``xsw_n`` is still at 0.62 to 0.81 V
+  (``switch_nodes.txt`` of each run). This is the preset overshoot that the design failures notes
+  describe for the drawn array, and it does not come from the crossings. The same bench at the
+  locked corners (``signoff sim crossings/trimsar.toml sampler --corner tt,ss_cold,ff_hot``) gives
+  -1.31 mV at ``tt``, where the worst device is ``XMar`` of ``xsw_p`` at the first sample, and
+  -11.17 mV at ``ss_cold`` and -14.66 mV at ``ff_hot``, both on ``XMsw``. The largest excess is at
+  ``fast_hot_wcs``, the only crossing at 1.32 V. The ``switch_stress`` row is locked as out of
+  reach and stays pending.

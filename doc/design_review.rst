@@ -3,14 +3,16 @@ Design review
 
 The plan was read by reviewers who had only the requirements and the plan, each working concrete
 cases through it by hand at the worst corner. Every fault they could show is listed below with
-its fix and the run that covers it. A second reading of the plan added cases 12 to 14. No limit
-of the specification was eased by any fix.
+its fix and the run that covers it. A second reading of the plan added cases 12 to 14, and the
+review of the first converter on transistors added cases 15 to 18. No limit of the
+specification was eased by any fix.
 
 Severity is *serious* where the case breaks a binding row or the silicon, and *minor* otherwise.
 "Pending" in the last column means the part that covers the case is not built yet and the case is
 on the pending list. Figures in the failing-case column are the reviewers' hand calculations
-from the plan, not runs. Every run named here simulates the schematic, since no block is drawn
-and the model is not built.
+from the plan, not runs. The DAC array is drawn, and every run named here simulates its
+extraction (capacitance only) with the switches and the comparator from their schematics. The
+model is not built.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +91,9 @@ and the model is not built.
    * - 11
      - Run times of the whole converter and of Magic's extraction were estimated, not measured.
      - minor
-     - The first converter run is timed; extraction is timed on a 64-unit trial (pending).
-     - CPU times in the README.
+     - The first converter run is timed, and extraction was timed on a 64-unit trial (0.58 s in
+       Magic) before the whole array was drawn.
+     - CPU times in the README, with the drc, lvs and pex times of the drawn array.
    * - 12
      - Rail-to-rail input step: the preset returns the top plate to the previous sample while a
        fast boost puts the gate near 2.3 V, so gate to top plate is far above VDD for up to 1 us.
@@ -115,3 +118,34 @@ and the model is not built.
        switch's gate node, which sits on VSS in hold, so no pump is needed.
      - ``sampler`` starts from discharged capacitors and checks the first sample after the hold
        conversion.
+   * - 15
+     - Leaf schematics drawn as grids of devices joined only by net labels, so the bootstrap
+       switch, comparator and offset trim can't be read as circuits.
+     - minor
+     - Each leaf's devices are placed by function and wired, with labels only between stages
+       (pending, with the datasheet).
+     - The datasheet's block figures, exported from xschem (pending).
+   * - 16
+     - The trim search and the comparator benches loaded each comparator input with a fixed
+       6.45 pF, which follows neither the drawn array nor its capacitor corners.
+     - minor
+     - The comparator benches, the converter's trim search and the noise deck load the inputs
+       with the ``sar_dac`` cell of the netlist they simulate, at mid-scale.
+     - ``comparator``, ``comparator_noise`` and ``converter`` on the extracted array; a unit test
+       of the comparator bench circuit.
+   * - 17
+     - The top-plate parasitic sets the gain about 1.5% high, so the codes clip near +-0.984 VDD
+       and an input within 1.5% of full scale gives code 1023 (converter, tt, schematic, inputs
+       off the eight-point grid).
+     - minor
+     - None in the circuit. The extracted top-plate parasitic and the input range it leaves are
+       printed and stated in the README.
+     - ``dac.top_parasitic_p_ff``, ``top_parasitic_n_ff``, ``top_parasitic_difference_ff`` and
+       ``clip_input_vdd`` on the extracted array.
+   * - 18
+     - Every switching gate kicks a node past its rail while a device on that node holds the other
+       rail, so ``switch_stress`` can't reach a headroom of 0 over every instant.
+     - minor
+     - None. The locked row carries its three recorded attempts as out of reach, and stays
+       printed and pending with its best figure.
+     - ``sampler.stress_headroom_mv`` at three corners.

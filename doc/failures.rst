@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each failure met while the converter was built, with its cause and the fix that was kept. Every
-figure here comes from an ngspice run of the schematic, named by its bench and corner; none is
-from an extracted layout or from the model.
+figure here comes from an ngspice run named by its bench and corner. Figures marked "extracted"
+simulate the drawn DAC array's extraction with the other blocks from their schematics; every
+other figure simulates the schematic. None comes from the model.
 
 Logic and co-simulation
 -----------------------
@@ -43,6 +44,35 @@ DAC
   ``dnl_msb_lsb = -1267``. The bench now prints its figures only when every read succeeded, and
   ``tests/test_dac.py`` covers the case.
 
+DAC layout
+----------
+
+- **Twelve minutes to draw the array.** ``magic::gencell`` redraws its cell at every call, and
+  the layout script took 12 minutes for 2,312 units. The script makes the unit cell once and
+  places it by name, and ``make layout`` takes under 2 s.
+- **Lower bits heavy by row 1's tracks.** Row 1 carries six bottom-plate tracks (bits 4 to 0 and
+  the terminating unit), and its units coupled 0.431 to 0.445 fF of bottom-plate wiring to the
+  top plate against 0.429 fF in rows 2 to 32. The nominal DNL at the MSB was -0.045 LSB (dac, tt,
+  extracted). Bit 9's trunk now runs nearest the units, where it couples 0.16 fF more, and the
+  short tracks (bit 1 and the terminating unit) take the places farthest off the row's centre.
+  The nominal DNL is +0.005 LSB (dac, tt, extracted).
+- **Edge units short of wiring.** With the dummy ring at the unit pitch, the top-plate mesh could
+  run only 1.04 um past the outer units, and an edge unit's bottom plate coupled 0.075 fF less to
+  its top plate than an inner one. The dummies sit 5 um from the outer units, the mesh runs 2.5 um
+  past them as it does between units, and the difference is 0.002 fF.
+- **Top plate past VDD at the preset again.** The estimated bottom-plate wire loads (0.4 fF a
+  unit) had slowed the drivers' edges. The drawn array's bottom plates are lighter, so the preset
+  lifts the top plate about 15 mV past VDD before the sampling gate rises, and ``switch_stress``
+  reads -11.17 mV at ss_cold and -14.66 mV at ff_hot on ``XMsw`` (sampler, extracted array), against
+  -1.77 and -1.18 mV with the estimates. The row is locked as out of reach and stays pending with
+  these figures.
+- **Analog power up from 160 to 205 nW at tt.** The Metal5 bottom plates of neighbouring rows lie
+  0.3 um apart, and the extraction couples bit 9's plates to bit 8's by 340 fF and to bit 7's by
+  158 fF a side. The drivers charge that coupling whenever two such bits move apart, and the
+  converter draws 205 nW at tt (converter, extracted array), against 160 nW with the estimated
+  wire loads. The coupling sits between driven nodes, so it leaves the bit weights alone. It is
+  not mended yet, because the stretch row of 300 nW is still met.
+
 Comparator
 ----------
 
@@ -80,6 +110,10 @@ Comparator
   nodes. The trim fingers are 0.15 x 0.45 um, for 1.22 mV a code (comparator, 20 samples, tt).
 - **Input leakage read as 26 pA of either sign (comparator leak deck, tt).** Gear at ``reltol=1e-4`` lost part of the
   kickback charge in the mean over whole clocks. The leak deck runs at ``reltol=1e-5``.
+- **Droop deck stopped at ss_cold.** On the extracted array the droop transient stopped with
+  "timestep too small" at 406 us (droop, ss_cold, extracted), while its comparator load decided.
+  The deck cuts the current tolerance to 0.1 pA, as the comparator decks do, and its figures at
+  tt and ff_hot move by less than 0.0003 LSB (0.0033 and 0.0314 LSB, droop, extracted).
 - **Noise deck stopped at ss_cold.** The 1 MH chokes that hold the integration nodes left the
   tail of the noise instance ill-conditioned in the transient. They are cut to 1 nH for the
   transient and restored for ``.noise``, and the latch outputs sit on zero-volt sources.
