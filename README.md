@@ -108,7 +108,9 @@ LVS match of 2,092 devices and 24 ports, and `dnl_msb` met on the extraction. Ou
 The drc check of the drawn array takes 14.0 s of wall time (19.7 s of CPU), lvs 2.7 s and pex
 2.4 s (one run each, 2 cores). Magic extracted a 64-unit trial in 0.58 s before the whole array
 was drawn. One `converter` run takes 399 s of CPU at tt, 471 s at ss_cold and 371 s at ff_hot
-with the extracted array. CI_TIME
+with the extracted array. The whole `.ci/run` on a clean clone of commit 9087ea1 with an empty
+`HOME` took 19 min 50 s of wall time and 8,380 s of CPU (8,320 s user, 59 s system) on 8 cores,
+within the 30 minutes that CI may take.
 
 ## Ports
 
