@@ -4,6 +4,7 @@ import klayout.db as db
 
 GENERATOR = "tests/cases/layout_rule_cases.py"  # written into the GDS library name
 
+# Typed in apart from the rule script's own table, so a wrong layer number there fails a case
 LAYERS = {
     "Activ": (1, 0),
     "nSDBlock": (7, 21),

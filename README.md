@@ -24,7 +24,8 @@ bootstrapped sampling switches, a StrongARM comparator and an offset trim added.
 
 The DAC array is drawn (`layout/sar_dac.tcl`), and every bench simulates its Magic extraction
 (capacitance only) with the sampling switches and the comparator from their schematics. The
-model is not built, so no figure comes from it. Each figure was printed by
+table of the sign-off report labels these rows "on the schematic", although the array in each
+run is the extraction. The model is not built, so no figure comes from it. Each figure was printed by
 `signoff sim signoff/trimsar.toml BENCH --corner CORNER` (for the array,
 `signoff sim signoff/sar_dac.toml dac --corner tt`, 20 samples) on the sources of this revision.
 These are the benches that `signoff run` judges in CI, with the same seeds.
