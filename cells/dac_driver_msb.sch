@@ -4,25 +4,39 @@ K {}
 V {}
 S {}
 E {}
+T {M1: 1.5 um, ten times the minimum width. Its current into bit 9 is
+several times that of bit 8's minimum NMOS, so the top plate does not dip
+when bit 9 rises as bit 8 falls (A 53-nW 9.1-ENOB 1-kS/s SAR ADC in
+0.13-um CMOS for Medical Implant Devices, Section III-B). It also holds
+bit 9's plate at VDD on the N side while bits 8 to 0 fall together at
+the preset.} 240 -160 0 0 0.3 0.3 {}
+T {M2: 0.4 um, close to M1 in current. At the preset bits 8 to 0 rise
+together and lift bit 9's plate through the floating top plate, so a
+minimum NMOS let the top plate overshoot the previous sample by 120 mV.
+Much wider, its own fall pushes the plates of bits 8 and 7 and the top
+plate undershoots instead; 0.3 to 0.45 um kept the sampling device
+within VDD at tt.} 240 40 0 0 0.3 0.3 {}
+N -60 -60 -20 -60 {lab=in}
+N -60 -60 -60 0 {lab=in}
+N -60 0 -60 60 {lab=in}
+N -60 60 -20 60 {lab=in}
+N -160 0 -60 0 {lab=in}
+N 20 -30 20 0 {lab=out}
+N 20 0 20 30 {lab=out}
+N 20 0 160 0 {lab=out}
+N 20 -130 20 -90 {lab=vdd}
+N 20 -60 100 -60 {lab=vdd}
+N 100 -130 100 -60 {lab=vdd}
+N -160 -130 20 -130 {lab=vdd}
+N 20 -130 100 -130 {lab=vdd}
+N 20 90 20 130 {lab=vss}
+N 20 60 100 60 {lab=vss}
+N 100 60 100 130 {lab=vss}
+N -160 130 20 130 {lab=vss}
+N 20 130 100 130 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=in}
-C {lab_pin.sym} -20 60 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=out}
-C {lab_pin.sym} 20 30 0 1 {name=l4 lab=out}
-C {lab_pin.sym} 20 -90 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 20 -60 0 1 {name=l6 lab=vdd}
-C {lab_pin.sym} 20 90 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 60 0 1 {name=l8 lab=vss}
-C {ipin.sym} -200 -100 0 0 {name=p1 lab=in}
-C {opin.sym} 200 -100 0 0 {name=p2 lab=out}
-C {iopin.sym} -200 -140 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -200 -180 0 0 {name=p4 lab=vss}
-T {M1: 1.5 um, ten times the minimum width. Its current into bit 9 is several times that of bit 8's
-minimum NMOS, so the top plate does not dip when bit 9 rises as bit 8 falls (A 53-nW 9.1-ENOB 1-kS/s
-SAR ADC in 0.13-um CMOS for Medical Implant Devices, Section III-B). It also holds bit 9's plate at
-VDD on the N side while bits 8 to 0 fall together at the preset.} -200 140 0 0 0.3 0.3 {}
-T {M2: 0.4 um, close to M1 in current. At the preset bits 8 to 0 rise together and lift bit 9's
-plate through the floating top plate, so a minimum NMOS let the top plate overshoot the previous
-sample by 120 mV. Much wider, its own fall pushes the plates of bits 8 and 7 and the top plate
-undershoots instead; 0.3 to 0.45 um kept the sampling device within VDD at tt.} -200 300 0 0 0.3 0.3 {}
+C {ipin.sym} -160 0 0 0 {name=p1 lab=in}
+C {opin.sym} 160 0 0 0 {name=p2 lab=out}
+C {iopin.sym} -160 -130 0 1 {name=p3 lab=vdd}
+C {iopin.sym} -160 130 0 1 {name=p4 lab=vss}

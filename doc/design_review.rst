@@ -122,9 +122,11 @@ model is not built.
      - Leaf schematics drawn as grids of devices joined only by net labels, so the bootstrap
        switch, comparator and offset trim can't be read as circuits.
      - minor
-     - Each leaf's devices are placed by function and wired, with labels only between stages
-       (pending, with the datasheet).
-     - The datasheet's block figures, exported from xschem (pending).
+     - Each leaf's devices are placed by function and wired, with labels only between stages or
+       on nodes that the benches probe. The redrawn schematics give the same xschem netlists as
+       before, byte for byte apart from the path comments, so every figure stands.
+     - A one-off comparison of the five leaves' xschem netlists with those of the earlier
+       drawings, outside CI; the datasheet's block figures, exported from xschem (pending).
    * - 16
      - The trim search and the comparator benches loaded each comparator input with a fixed
        6.45 pF, which follows neither the drawn array nor its capacitor corners.
