@@ -57,8 +57,7 @@ signoff: all
 
 test: all unit rules signoff
 
-# signoff sim exits 1 while model_agreement has no figure, so the codes decide: grep fails when
-# the bench printed none.
+# A missed row still lets the codes print, and grep fails when the bench printed none.
 convert: all
 	rm -rf build/convert
 	-signoff sim signoff/trimsar.toml converter --corner tt --out build/convert
@@ -79,6 +78,27 @@ crossings: all
 		--samples 0 -j 3 --out build/crossings/comparator_ss_cold || status=1; \
 	signoff sim crossings/sar_dac.toml dac --corner $(CROSSINGS),ss_cold \
 		--samples 0 -j 3 --out build/crossings/dac || status=1; \
+	exit $$status
+
+# LINEARITY OF THE MODEL
+# Kept out of CI. Every sample measures its own blocks at its corner, and build/linearity gets the
+# figures of every sample (samples.csv) and each sample's DNL and INL. A sample that misses a row
+# still leaves its figures, and the target fails.
+comma := ,
+LINEARITY_CORNERS ?= tt,ss_cold,ff_hot
+LINEARITY_SAMPLES ?= 20
+LINEARITY_DIR ?= build/linearity
+LINEARITY_JOBS ?= 3
+
+.PHONY: linearity
+linearity: all
+	rm -rf $(LINEARITY_DIR)
+	status=0; \
+	signoff sim linearity/trimsar.toml linearity --corner $(LINEARITY_CORNERS) --samples $(LINEARITY_SAMPLES) \
+		-j $(LINEARITY_JOBS) --out $(LINEARITY_DIR)/runs || status=1; \
+	$(PYTHON) benches/linearity.py --collect $(LINEARITY_DIR)/runs $(LINEARITY_DIR) \
+		--expect $(shell echo $$(( $(LINEARITY_SAMPLES) * $(words $(subst $(comma), ,$(LINEARITY_CORNERS))) ))) \
+		|| status=1; \
 	exit $$status
 
 clean:

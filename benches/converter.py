@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from trimsar import linearity, ngspice, trim  # noqa: E402
+from trimsar import linearity, model, ngspice, trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD_US = 100 / 12  # 120 kHz
@@ -20,6 +20,7 @@ BITS = 10
 # half-scale points that show the DAC moves the top plates towards each other.
 DC_INPUTS = [-0.95, -0.90, -0.55, -0.15, 0.05, 0.40, 0.90, 0.95]
 EXTRA_INPUTS = [0.5, -0.5]
+CLOCK_EDGES_NS = [20.2, 20.1, 20]
 
 
 def sources(vdd, inputs):
@@ -34,7 +35,7 @@ def sources(vdd, inputs):
     return [" ".join(f"{t:g}u {v:.6g}" for t, v in points) for points in (points_p, points_n)]
 
 
-def deck(header, netlist, vdd, code, inputs):
+def deck(header, netlist, vdd, code, inputs, edge_ns=CLOCK_EDGES_NS[0]):
     inp, inn = sources(vdd, inputs)
     trim_bits = [(code >> bit) & 1 for bit in reversed(range(5))]
     trim_nodes = " ".join("vdig" if bit else "0" for bit in trim_bits)
@@ -73,7 +74,7 @@ rsource_p inp_source inp 10k
 rsource_n inn_source inn 10k
 
 * CLOCK AND RESET
-vclock clock_source 0 pulse(0 {vdd} 0 20n 20n {PERIOD_US / 2 - 0.02:.6f}u {PERIOD_US:.6f}u)
+vclock clock_source 0 pulse(0 {vdd} 0 {edge_ns:g}n {edge_ns:g}n {PERIOD_US / 2 - edge_ns / 1e3:.6f}u {PERIOD_US:.6f}u)
 rclock clock_source clock 1k
 cclock clock 0 5f
 vreset reset_source 0 pwl(0 0 2u 0 2.02u {vdd})
@@ -119,8 +120,18 @@ def convert(header, netlist, folder, vdd, code, inputs):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "build" / "cosim" / "sar_logic.vvp", folder / "sar_logic.vvp")
-    text, window = deck(header, netlist, vdd, code, inputs)
-    found = ngspice.values(ngspice.run(text, folder, "converter"))
+    # At ss_cold the transient stopped with "timestep too small" in a well diode of a switch with
+    # clock edges of 20 and 20.1 ns, and ran with 20.2 ns, which every corner now starts with. A
+    # run that stops so is repeated with the edge 0.1 ns faster, at most twice.
+    for attempt, edge_ns in enumerate(CLOCK_EDGES_NS):
+        text, window = deck(header, netlist, vdd, code, inputs, edge_ns)
+        try:
+            output = ngspice.run(text, folder, "converter" if attempt == 0 else f"converter_nudged{attempt}")
+            break
+        except ngspice.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower() or attempt == len(CLOCK_EDGES_NS) - 1:
+                raise
+    found = ngspice.values(output)
     codes = {}
     for conversion, fraction in enumerate(inputs, start=1):
         levels = ngspice.need(found, *[f"c{conversion}_b{bit}" for bit in reversed(range(BITS))])
@@ -158,12 +169,25 @@ def main():
     highest = max(ngspice.need(found, *[f"c{k}_{plate}_max" for k in conversions for plate in "pn"]))
     print(f"top_plate_min_mv = {lowest * 1e3:.2f}")
     print(f"top_plate_max_mv = {highest * 1e3:.2f}")
+
+    # MODEL AGREEMENT
+    # The model takes its parameters from this run's own block simulations and the trim code found
+    # above, and converts the same eight inputs.
+    parameters, _ = model.measure(header, netlist, folder / "model", vdd, report=lambda name, seconds: None)
+    file = model.write_parameters(folder / "model" / "model.par", parameters,
+                                  [f"converter bench at {os.environ.get('SIGNOFF_CORNER', '')}, {vdd:g} V"])
+    simulated, _ = model.convert_levels(folder / "model" / "levels", file, code, DC_INPUTS, vdd)
+    simulated = dict(zip(DC_INPUTS, simulated))
+    for fraction in DC_INPUTS:
+        print(f"input {fraction:+.2f} VDD: model code {simulated[fraction]}")
+    transistor = {fraction: codes[fraction] for fraction in DC_INPUTS}
+    print(f"model_error_lsb = {model.worst_code_difference(simulated, transistor)}")
     print(f"converter_cpu_s = {time.process_time() - started + sum(os.times()[2:4]):.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, linearity.MeasurementError) as error:
+    except (ngspice.SimulationError, linearity.MeasurementError, model.ModelError, ValueError, ImportError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,7 +4,7 @@ Design failures
 Each failure met while the converter was built, with its cause and the fix that was kept. Every
 figure here comes from an ngspice run named by its bench and corner. Figures marked "extracted"
 simulate the drawn DAC array's extraction with the other blocks from their schematics; every
-other figure simulates the schematic. None comes from the model.
+other figure simulates the schematic, except those marked as the model's.
 
 Logic and co-simulation
 -----------------------
@@ -21,6 +21,26 @@ Logic and co-simulation
 - **Time reversal in the Icarus shim.** With KLU, and with trapezoidal integration, ngspice
   rejected time steps after the shim had advanced, and the shim reported a time reversal. The
   converter bench keeps the sparse solver and Gear integration.
+- **DAC code unknown through the hold conversion.** The first reset test in Icarus found 18 of
+  the 33 outputs unknown: the SAR register took the comparator's decision in clocks 3 to 11 of the
+  hold conversion after reset, when no strobe had run, so ``dac_p`` and ``dac_n`` bits 8 to 0
+  followed a latch state that is unknown in simulation and stale in silicon. The register now
+  takes a decision only once the first sampling conversion has started, and the reset test
+  (``logic.unknown_outputs``) reads 0. The bottom plates then stay at the preset through the hold
+  conversion instead of toggling.
+- **Converter stopped at ss_cold after that change.** With the bottom plates held at the preset
+  through the hold conversion, the transistor run at ss_cold stopped with "timestep too small" in
+  a well diode of a switch, at 597 and 697 us with clock edges of 20 and 20.1 ns. It ran through
+  with 20.2 ns, and so did tt and ff_hot. The converter bench now starts every corner with
+  20.2 ns edges, and repeats a run that stops so with edges 0.1 ns faster, at most twice.
+- **Tester block frozen in d_cosim.** The first d_cosim wrapper of the trim tester had no
+  ```timescale``, and its outputs kept their initial values for the whole transient with no
+  error from ngspice or Icarus. ``tb/trim_tester.sv`` sets the time scale before its modules.
+- **Control power over its budget.** The plan gave the control logic 160 nW, counting 32 fJ of
+  clock energy a flip-flop with idle registers' clocks gated. ``sar_logic`` gates no clock, so
+  all 28 flip-flops are clocked at 120 kHz, and the stock flow reads 381 nW at the typical
+  library with the logic bench's activity (``flow`` bench). The power goal is still met (see the
+  datasheet), and clock gating of the data register is left for a later revision.
 
 DAC
 ---
@@ -163,3 +183,16 @@ Sampling switch
   held low through a weak path about 1 mV below VSS while a device on that node has a terminal on
   VDD. Slower edges and stiffer nodes shrink the excess, but any CMOS stage with gate-drain
   capacitance has some, so the row stays on the pending list with these figures.
+
+Model
+-----
+
+- **A switch slip that moved the model too little to be caught.** The first planted fault for the
+  model tied the body of the sampling device to VSS. At ss_cold its time constant then rose from
+  0.164 us at low input to 0.253 us at mid-supply and 0.565 us at high input (sampler, extracted
+  array), and the model's SNDR fell from 61.3 to 57.2 dB (model, ss_cold), still above the
+  specification's 55 dB. A lag that varies with the input reaches the differential sample only
+  through its part that is even about mid-supply, and it is largest near the peaks of the sine,
+  where the input moves slowest, so the loss stays small. The planted fault is now a comparator
+  input pair ten times too wide, whose gate capacitance reaches the model as top-plate parasitic
+  and clips the sine at ff_hot (48.5 dB, model, ff_hot).

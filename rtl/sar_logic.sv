@@ -40,7 +40,8 @@ module sar_logic (
       code <= PRESET;
     end else if (next == 4'd0) begin
       code <= PRESET;
-    end else if (next >= 4'd3) begin
+    end else if (next >= 4'd3 && armed) begin
+      // No strobe runs in the hold conversion after reset, so its decision is never taken.
       code[4'd12 - next] <= decision;
       code[4'd11 - next] <= 1'b1;
     end

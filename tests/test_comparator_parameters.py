@@ -1,0 +1,97 @@
+import math
+
+import pytest
+
+from trimsar import comparator_parameters, ngspice, trim
+
+
+def offsets_of(zero, weights):
+    """Offsets at code 0 and with each trim bit alone, for a comparator that adds the weights."""
+    offsets = {0: zero}
+    for bit, weight in enumerate(weights):
+        offsets[1 << bit] = zero + weight
+    return offsets
+
+
+# WEIGHTS FROM OFFSETS
+def test_falling_trim_gives_negative_binary_weights():
+    weights = [-1.3e-3 * 2 ** bit for bit in range(trim.BITS)]
+    figures = comparator_parameters.trim_figures(offsets_of(16.3e-3, weights))
+    assert figures["comparator_offset_zero_v"] == pytest.approx(16.3e-3)
+    for bit, weight in enumerate(weights):
+        assert figures[f"comparator_trim_weight_v_{bit}"] == pytest.approx(weight, abs=1e-12)
+
+
+def test_sign_follows_the_offsets():
+    weights = [0.7e-3 * 2 ** bit for bit in range(trim.BITS)]
+    figures = comparator_parameters.trim_figures(offsets_of(-9.1e-3, weights))
+    assert figures["comparator_offset_zero_v"] == pytest.approx(-9.1e-3)
+    assert figures["comparator_trim_weight_v_4"] == pytest.approx(11.2e-3)
+    assert figures["comparator_trim_weight_v_0"] > 0
+
+
+def test_weights_rebuild_every_code():
+    weights = [-1.25e-3, -2.6e-3, -5.1e-3, -10.4e-3, -19.9e-3]
+    figures = comparator_parameters.trim_figures(offsets_of(14e-3, weights))
+    for code in range(trim.CODES):
+        expected = 14e-3 + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        rebuilt = figures["comparator_offset_zero_v"] + sum(
+            figures[f"comparator_trim_weight_v_{bit}"] for bit in range(trim.BITS) if code >> bit & 1)
+        assert rebuilt == pytest.approx(expected, abs=1e-12)
+
+
+def test_mixed_signs_fail():
+    weights = [-1.3e-3, 2.6e-3, -5.2e-3, -10.4e-3, -20.8e-3]
+    with pytest.raises(ValueError, match="one sign"):
+        comparator_parameters.trim_figures(offsets_of(16e-3, weights))
+
+
+def test_dead_bit_fails():
+    weights = [0.0, -2.6e-3, -5.2e-3, -10.4e-3, -20.8e-3]
+    with pytest.raises(ValueError, match="one sign"):
+        comparator_parameters.trim_figures(offsets_of(16e-3, weights))
+
+
+# GARBLED INPUT
+def test_missing_code_fails():
+    offsets = offsets_of(16e-3, [-1e-3 * 2 ** bit for bit in range(trim.BITS)])
+    del offsets[8]
+    with pytest.raises(ValueError, match="code 8"):
+        comparator_parameters.trim_figures(offsets)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None, "0.01", True])
+def test_unreadable_offset_fails(bad):
+    offsets = offsets_of(16e-3, [-1e-3 * 2 ** bit for bit in range(trim.BITS)])
+    offsets[4] = bad
+    with pytest.raises(ValueError, match="code 4"):
+        comparator_parameters.trim_figures(offsets)
+
+
+# NOISE
+def test_noise_in_volts():
+    found = ngspice.values("integration_ns = 612.4\nnoise_uv_estimate = 146.2\n")
+    assert comparator_parameters.noise_volts(found) == pytest.approx(146.2e-6)
+
+
+@pytest.mark.parametrize("text", ["integration_ns = 612.4\n", "noise_uv_estimate = nan\n",
+                                  "noise_uv_estimate = 0\n", "noise_uv_estimate = -12.0\n"])
+def test_missing_or_bad_noise_fails(text):
+    with pytest.raises(ngspice.SimulationError):
+        comparator_parameters.noise_volts(ngspice.values(text))
+
+
+# DECKS
+def test_offset_deck_probes_each_bit_alone(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
+    deck = comparator_parameters.offset_deck(header, netlist, 1.2, temp=27)
+    assert ".temp 27" in deck
+    assert deck.index("xdut ") < deck.index("xstrobe ") < deck.index("xarray ")
+    for code in comparator_parameters.PROBE_CODES:
+        assert f"echo code_{code}_low" in deck
+    before_code_4 = deck.split("echo code_2_unsettled")[1].split("let low = ")[0]
+    assert "alter vtrim2 dc = 1.2" in before_code_4
+    assert sum(line.endswith("dc = 1.2") for line in before_code_4.splitlines() if "vtrim" in line) == 1

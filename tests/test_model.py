@@ -1,0 +1,223 @@
+import math
+
+import pytest
+
+from trimsar import model, ngspice, spectrum
+
+VDD = 1.2
+UNIT = 6.3e-15
+
+
+# PARAMETER FILE
+def test_parameters_read_back(tmp_path):
+    parameters = model.ideal_parameters(VDD)
+    parameters["weight_p_9"] = 3.2123456789e-12
+    parameters["comparator_trim_weight_v_2"] = -5.1e-3
+    path = model.write_parameters(tmp_path / "model.par", parameters, ["a note"])
+    found = model.read_parameters(path)
+    assert set(found) == set(model.KEYS)
+    assert found["weight_p_9"] == pytest.approx(3.2123456789e-12, rel=1e-11)
+    assert found["comparator_trim_weight_v_2"] == -5.1e-3
+    assert found["vdd"] == VDD
+    assert path.read_text().startswith("# a note\n")
+
+
+def test_writer_refuses_a_missing_key(tmp_path):
+    parameters = model.ideal_parameters(VDD)
+    del parameters["droop_low_rate"]
+    with pytest.raises(model.ModelError, match="droop_low_rate"):
+        model.write_parameters(tmp_path / "model.par", parameters)
+
+
+@pytest.mark.parametrize("key, value", [("weight_n_3", float("nan")), ("tau_mid_us", "fast"), ("noise_seed", 1.5)])
+def test_writer_refuses_a_bad_value(tmp_path, key, value):
+    parameters = model.ideal_parameters(VDD)
+    parameters[key] = value
+    with pytest.raises(model.ModelError):
+        model.write_parameters(tmp_path / "model.par", parameters)
+
+
+def test_writer_refuses_an_unknown_key(tmp_path):
+    parameters = model.ideal_parameters(VDD) | {"gain": 1.0}
+    with pytest.raises(model.ModelError):
+        model.write_parameters(tmp_path / "model.par", parameters)
+
+
+@pytest.mark.parametrize("line", ["weight_p_0 1e-15 2e-15", "weight_p_0 one", "weight_p_0"])
+def test_reader_refuses_a_garbled_line(tmp_path, line):
+    path = model.write_ideal_parameters(tmp_path / "model.par", VDD)
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_parameters(path)
+
+
+# DROOP FIT
+@pytest.mark.parametrize("amplitude, rate", [(0.40, 30.0), (-0.25, 12.0), (0.05, 0.0)])
+def test_droop_fit_recovers_an_exponential(amplitude, rate):
+    points = {x: amplitude * math.exp(rate * (x - 1)) for x in (0.95, 0.90, 0.80)}
+    found_amplitude, found_rate = model.fit_droop(points)
+    assert found_amplitude == pytest.approx(amplitude, rel=1e-3, abs=1e-6)
+    assert found_rate == pytest.approx(rate, abs=0.05)
+
+
+def test_droop_fit_never_grows_towards_mid_scale():
+    points = {0.95: 0.1, 0.90: 0.2, 0.80: 0.4}
+    _, rate = model.fit_droop(points)
+    assert rate == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("points", [{0.95: 0.1}, {0.95: 0.1, 0.9: float("nan")}, {}])
+def test_droop_fit_refuses_bad_points(points):
+    with pytest.raises(model.ModelError):
+        model.fit_droop(points)
+
+
+# DAC WEIGHTS
+def synthetic_jumps(weights_p, weights_n, parasitic_p, parasitic_n):
+    """Plate steps of the DAC deck's events for known weights (bits 0..9) and parasitics.
+
+    A raised code bit pulls top_p down and lifts top_n; bit 9 is dropped at event 10 and raised
+    again at event 11; events 12 and 13 push the probe charge into top_p and top_n."""
+    charge = model.CHARGE_CURRENT * (model.CHARGE_WIDTH + model.EDGE)
+    jumps = {}
+    for side, weights, parasitic, sign, probe in (("p", weights_p, parasitic_p, -1, 12),
+                                                  ("n", weights_n, parasitic_n, 1, 13)):
+        total = sum(weights) + weights[0] + parasitic
+        steps = {9 - bit: sign * VDD * weights[bit] / total for bit in range(9)}
+        steps[10] = -sign * VDD * weights[9] / total
+        steps[11] = sign * VDD * weights[9] / total
+        steps[12] = charge / total if probe == 12 else 0.0
+        steps[13] = charge / total if probe == 13 else 0.0
+        jumps[side] = steps
+    return jumps["p"], jumps["n"]
+
+
+def uneven_weights(skew):
+    return [UNIT * 2 ** bit * (1 + skew * (-1) ** bit * (bit + 1) / 100) for bit in range(model.BITS)]
+
+
+def test_dac_weights_recovered():
+    weights_p, weights_n = uneven_weights(0.3), uneven_weights(-0.2)
+    found = model.dac_weights(*synthetic_jumps(weights_p, weights_n, 54e-15, 41e-15), VDD)
+    for bit in range(model.BITS):
+        assert found[f"weight_p_{bit}"] == pytest.approx(weights_p[bit], rel=1e-9)
+        assert found[f"weight_n_{bit}"] == pytest.approx(weights_n[bit], rel=1e-9)
+    assert found["parasitic_p"] == pytest.approx(54e-15, rel=1e-6)
+    assert found["parasitic_n"] == pytest.approx(41e-15, rel=1e-6)
+    assert found["terminating_p"] == found["weight_p_0"]
+
+
+def test_msb_twice_its_weight_is_seen():
+    weights = uneven_weights(0.0)
+    doubled = weights[:9] + [2 * weights[9]]
+    found = model.dac_weights(*synthetic_jumps(doubled, weights, 50e-15, 50e-15), VDD)
+    assert found["weight_p_9"] / found["weight_p_8"] == pytest.approx(4.0, rel=1e-9)
+    assert found["weight_n_9"] / found["weight_n_8"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_swapped_sides_raise():
+    jumps_p, jumps_n = synthetic_jumps(uneven_weights(0.1), uneven_weights(0.1), 50e-15, 50e-15)
+    with pytest.raises(model.ModelError):
+        model.dac_weights(jumps_n, jumps_p, VDD)
+
+
+def test_one_inverted_driver_raises():
+    jumps_p, jumps_n = synthetic_jumps(uneven_weights(0.1), uneven_weights(0.1), 50e-15, 50e-15)
+    jumps_n[4] = -jumps_n[4]
+    with pytest.raises(model.ModelError, match="bit 5 of side n"):
+        model.dac_weights(jumps_p, jumps_n, VDD)
+
+
+def test_dac_jumps_between_drifting_levels():
+    # Each window's level drifts at 1 mV a period; the step at each event is 10 mV times the event.
+    span = model.PERIOD - model.QUIET - model.LATE
+    found, level = {}, 0.6
+    for window in range(model.EVENTS + 1):
+        level += 10e-3 * window
+        start = level + 1e-3 * model.QUIET / model.PERIOD
+        found[f"early_p_{window}"] = start
+        found[f"late_p_{window}"] = start + 1e-3 * span / model.PERIOD
+        level += 1e-3
+    jumps = model.dac_jumps(found, "p")
+    for event in range(1, model.EVENTS + 1):
+        assert jumps[event] == pytest.approx(10e-3 * event, abs=1e-9)
+
+
+def test_dac_jumps_need_every_window():
+    found = {f"{moment}_p_{window}": 0.6 for window in range(model.EVENTS) for moment in ("early", "late")}
+    with pytest.raises(ngspice.SimulationError):
+        model.dac_jumps(found, "p")
+
+
+# AGREEMENT
+@pytest.mark.parametrize("first, second", [(3, 1), (1, 3)])
+def test_worst_difference_in_either_order(first, second):
+    transistor = {-0.95: 18, 0.05: 537, 0.95: 1005}
+    simulated = {-0.95: 18 + first, 0.05: 537 - second, 0.95: 1005}
+    assert model.worst_code_difference(simulated, transistor) == 3
+    assert model.worst_code_difference(transistor, simulated) == 3
+
+
+def test_worst_difference_of_equal_codes_is_zero():
+    codes = {-0.95: 18, 0.95: 1005}
+    assert model.worst_code_difference(codes, dict(codes)) == 0
+
+
+@pytest.mark.parametrize("simulated", [{}, {-0.95: 18}, {-0.95: 18, 0.95: None}, {-0.95: 18, 0.95: 1024},
+                                       {-0.95: 18, 0.95: 1005.5}])
+def test_worst_difference_refuses_bad_codes(simulated):
+    with pytest.raises(model.ModelError):
+        model.worst_code_difference(simulated, {-0.95: 18, 0.95: 1005})
+
+
+# ICARUS
+# Inputs clear of every code edge, with their ideal codes floor(512 (1 + x))
+LEVELS = {-0.93: 35, -0.331: 342, 0.12: 573, 0.71: 875, 0.97: 1008}
+
+
+def test_ideal_model_gives_ideal_codes(tmp_path):
+    parameters = model.write_ideal_parameters(tmp_path / "ideal.par", VDD)
+    codes, _ = model.convert_levels(tmp_path, parameters, 16, list(LEVELS), VDD)
+    assert codes == list(LEVELS.values())
+
+
+def test_model_stops_on_a_missing_key(tmp_path):
+    parameters = model.write_ideal_parameters(tmp_path / "ideal.par", VDD)
+    lines = [line for line in parameters.read_text().splitlines() if not line.startswith("weight_n_4 ")]
+    parameters.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError, match="weight_n_4"):
+        model.convert_levels(tmp_path, parameters, 16, [0.12], VDD)
+
+
+def test_model_stops_on_a_garbled_line(tmp_path):
+    parameters = model.write_ideal_parameters(tmp_path / "ideal.par", VDD)
+    parameters.write_text(parameters.read_text() + "tau_mid_us 0.1 0.2\n")
+    with pytest.raises(model.ModelError, match="can't read"):
+        model.convert_levels(tmp_path, parameters, 16, [0.12], VDD)
+
+
+def test_parasitic_sets_the_gain(tmp_path):
+    # A parasitic of 1024 units on each plate halves every step, so the codes spread twice as far.
+    parameters = model.ideal_parameters(VDD)
+    parameters["parasitic_p"] = parameters["parasitic_n"] = 1024 * parameters["weight_p_0"]
+    path = model.write_parameters(tmp_path / "gain.par", parameters)
+    codes, _ = model.convert_levels(tmp_path, path, 16, [-0.33, 0.12, 0.41], VDD)
+    assert codes == [174, 634, 931]
+
+
+def test_offset_and_trim_have_their_sign(tmp_path):
+    lsb = 2 * VDD / model.CODES
+    parameters = model.ideal_parameters(VDD)
+    parameters["comparator_offset_zero_v"] = 10 * lsb
+    parameters |= {f"comparator_trim_weight_v_{bit}": -lsb * 2 ** bit * 10 / 16 for bit in range(5)}
+    path = model.write_parameters(tmp_path / "offset.par", parameters)
+    untrimmed, _ = model.convert_levels(tmp_path / "untrimmed", path, 0, list(LEVELS), VDD)
+    trimmed, _ = model.convert_levels(tmp_path / "trimmed", path, 16, list(LEVELS), VDD)
+    assert untrimmed == [code - 10 for code in LEVELS.values()]
+    assert trimmed == list(LEVELS.values())
+
+
+def test_ideal_model_on_a_short_sine(tmp_path):
+    parameters = model.write_ideal_parameters(tmp_path / "ideal.par", VDD)
+    codes, _ = model.convert_sine(tmp_path, parameters, 16, VDD, conversions=256, cycles=127)
+    assert spectrum.sndr_db(codes, 127) == pytest.approx(6.02 * 10 + 1.76 - 0.5, abs=1.0)
