@@ -101,5 +101,14 @@ linearity: all
 		|| status=1; \
 	exit $$status
 
+# POWER BY BLOCK
+# Kept out of CI. The converter bench at tt with each block on its own supply source, for the
+# datasheet's power table.
+.PHONY: power-blocks
+power-blocks: all
+	rm -rf build/power_blocks
+	signoff sim datasheet/trimsar.toml power_blocks --corner tt -j 1 --out build/power_blocks
+	@grep -E '^[a-z_]+_power_nw' build/power_blocks/spec/power_blocks/tt/command.log
+
 clean:
 	rm -rf build

@@ -196,3 +196,18 @@ Model
   where the input moves slowest, so the loss stays small. The planted fault is now a comparator
   input pair ten times too wide, whose gate capacitance reaches the model as top-plate parasitic
   and clips the sine at ff_hot (48.5 dB, model, ff_hot).
+- **Droop fit that ran away to the rail.** The model reads droop from an exponential fitted
+  through the droop deck's three points (0.95, 0.90 and 0.80 of full scale) and extrapolates it to
+  the rail. In the first ``make linearity`` run two samples (ss_cold seed 11, ff_hot seed 1) had
+  high-side points of mixed sign, a few thousandths of an LSB each, and the least-squares fit took
+  the steepest rate allowed, 400 per full scale, with an amplitude of about 1e6 LSB at the rail.
+  The ff_hot sample's ramp never reached code 1023, and the ss_cold sample read an INL of 8.2 LSB
+  with two missing codes. The rate is now held at 40 or below, which lets the fit grow at most
+  7.4 times from the last point to the rail; the nominal corners and every other sample fitted
+  22 or less. In the second run the same two samples fitted 40 and read an INL of 0.11 LSB each.
+- **Droop deck stopped under mismatch.** In the same run the droop deck stopped with "timestep
+  too small" in the deep n-well diode of a sampling switch at a strobe edge in 5 of 60 samples
+  (tt seed 7, four at ss_cold), as the converter bench once did at ss_cold. The model's droop
+  measure now repeats such a run with the deck's edges 0.1 ns slower, at most twice. In the second
+  run five samples (tt seed 7, ss_cold seeds 2, 5, 12 and 14) ran with 2.1 ns edges, and none
+  needed 2.2 ns.

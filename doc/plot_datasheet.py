@@ -44,7 +44,7 @@ def save(plt, figure, name):
     plt.close(figure)
     subprocess.run([sys.executable, "-c", "from PIL import Image; import sys; "
                     "image = Image.open(sys.argv[1]).convert('RGB').quantize(64); image.save(sys.argv[1], optimize=True)",
-                    str(path)], check=False)
+                    str(path)], check=True)
     print(f"wrote {path.relative_to(ROOT)}")
 
 
@@ -118,12 +118,16 @@ def linearity(folder, corner="tt"):
         rows = list(csv.DictReader(path.open()))
         if not rows:
             raise SystemExit(f"{path}: no codes")
+        # The last code has no upper edge, so its DNL is left empty.
         codes = [int(row["code"]) for row in rows]
-        dnl = [float(row["dnl_lsb"]) for row in rows]
         inl = [float(row["inl_lsb"]) for row in rows]
+        widths = [(int(row["code"]), float(row["dnl_lsb"])) for row in rows if row["dnl_lsb"] != ""]
+        if len(widths) != len(rows) - 1:
+            raise SystemExit(f"{path}: more than the last code has no DNL")
+        dnl_codes, dnl = zip(*widths)
         worst_dnl = max(worst_dnl, max(map(abs, dnl)))
         worst_inl = max(worst_inl, max(map(abs, inl)))
-        upper.plot(codes, dnl, linewidth=0.4, alpha=0.5)
+        upper.plot(dnl_codes, dnl, linewidth=0.4, alpha=0.5)
         lower.plot(codes, inl, linewidth=0.4, alpha=0.5)
     upper.set_ylabel("DNL (LSB)")
     lower.set_ylabel("INL (LSB)")

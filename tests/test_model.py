@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -64,6 +65,43 @@ def test_droop_fit_never_grows_towards_mid_scale():
     points = {0.95: 0.1, 0.90: 0.2, 0.80: 0.4}
     _, rate = model.fit_droop(points)
     assert rate == pytest.approx(0.0, abs=1e-6)
+
+
+def test_droop_fit_of_points_that_change_sign_stays_near_them():
+    # The three points of a mismatch sample at ff_hot whose fit once read -1e6 LSB at the rail.
+    points = {0.95: -0.0022, 0.90: 0.0007, 0.80: 0.0033}
+    amplitude, rate = model.fit_droop(points)
+    assert rate <= model.DROOP_STEEPEST_RATE
+    assert abs(amplitude) <= math.exp(0.05 * model.DROOP_STEEPEST_RATE) * max(map(abs, points.values()))
+
+
+def test_droop_deck_is_repeated_with_slower_edges_after_a_timestep_failure(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name, timeout=3600):
+        decks.append(text)
+        if len(decks) < 3:
+            raise model.ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 0.000523885")
+        return "".join(f"{name} = 0.001\n" for named in model.DROOP_POINTS.values() for name in named)
+
+    monkeypatch.setattr(model.ngspice, "run", run)
+    result, _ = model.measure_droop(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    edges = [re.findall(r"(?m)^\.param\b.*\bedge=(\S+)", deck) for deck in decks]
+    assert edges == [["2n"], ["2.1n"], ["2.2n"]]
+    assert result["droop_high_lsb"] == pytest.approx(0.001)
+
+
+def test_droop_deck_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name, timeout=3600):
+        decks.append(text)
+        raise model.ngspice.SimulationError("singular matrix")
+
+    monkeypatch.setattr(model.ngspice, "run", run)
+    with pytest.raises(model.ngspice.SimulationError):
+        model.measure_droop(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    assert len(decks) == 1
 
 
 @pytest.mark.parametrize("points", [{0.95: 0.1}, {0.95: 0.1, 0.9: float("nan")}, {}])

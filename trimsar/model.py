@@ -257,16 +257,26 @@ def measure_sampling(header, netlist, folder, vdd):
             "tau_high_input_v": vdd / 2 * (1 + high) - step / 2}
 
 
+DROOP_EDGES_NS = [2.0, 2.1, 2.2]
 DROOP_POINTS = {"high": {"droop_25_high_lsb": 0.95, "droop_5_high_lsb": 0.90, "droop_10_high_lsb": 0.80},
                 "low": {"droop_25_low_lsb": 0.95, "droop_5_low_lsb": 0.90, "droop_10_low_lsb": 0.80}}
 
 
-def fit_droop(points, steepest=400.0):
+# The steepest rate of the droop fit, per full scale. The points stop at 0.95 of full scale and the
+# model reads the fit out to the rail, where a rate of 40 multiplies the droop by e^2 (7.4) at most.
+# With 400, a mismatch sample whose three points changed sign (-0.002, +0.001 and +0.003 LSB)
+# took the steepest rate, and its fit read -1e6 LSB at the rail. The steepest fit of the nominal
+# corners and of every other sample of the linearity run was 22.
+DROOP_STEEPEST_RATE = 40.0
+
+
+def fit_droop(points, steepest=DROOP_STEEPEST_RATE):
     """(amplitude, rate) of droop = amplitude * exp(rate * (x - 1)) through (x, droop) points by least squares.
 
     x is the input's distance from mid-scale as a fraction of full scale. The rate is held at zero or
-    above, so the fit never grows towards mid-scale, where no point was measured; amplitude is the
-    droop at full scale and keeps its sign."""
+    above, so the fit never grows towards mid-scale, where no point was measured, and at `steepest`
+    or below, so it never runs away past the last point towards the rail; amplitude is the droop at
+    full scale and keeps its sign."""
     xs = [float(x) for x in points]
     ys = [float(points[x]) for x in points]
     if len(xs) < 2 or not all(map(math.isfinite, xs + ys)):
@@ -297,7 +307,23 @@ def measure_droop(header, netlist, folder):
     for distance, (positive, negative) in wanted.items():
         if (_deck_parameter(text, positive), _deck_parameter(text, negative)) != (distance, -distance):
             raise ModelError(f"the droop deck no longer puts its inputs at +-{distance}")
-    found = ngspice.values(ngspice.run(runnable(DROOP_DECK, header, netlist), folder, "droop"))
+    if not math.isclose(_deck_parameter(text, "edge"), DROOP_EDGES_NS[0] * 1e-9):
+        raise ModelError(f"the droop deck's edge is no longer {DROOP_EDGES_NS[0]:g} ns")
+    # Under mismatch the droop deck stopped with "timestep too small" in the deep n-well diode of a
+    # switch at a strobe edge in 5 of 60 samples of the linearity run. A run that stops so is
+    # repeated with every edge of the deck 0.1 ns slower, at most twice.
+    deck = runnable(DROOP_DECK, header, netlist)
+    for attempt, edge_ns in enumerate(DROOP_EDGES_NS):
+        nudged = deck if attempt == 0 else re.sub(r"(?m)^(\.param\b.*?\bedge=)2n(?=\s|$)", rf"\g<1>{edge_ns:g}n", deck)
+        if nudged.count(f"edge={edge_ns:g}n") != 1:
+            raise ModelError(f"the droop deck's edge could not be set to {edge_ns:g} ns")
+        try:
+            output = ngspice.run(nudged, folder, "droop" if attempt == 0 else f"droop_nudged{attempt}")
+            break
+        except ngspice.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower() or attempt == len(DROOP_EDGES_NS) - 1:
+                raise
+    found = ngspice.values(output)
     result, points = {}, {}
     for side, named in DROOP_POINTS.items():
         values = dict(zip(named.values(), ngspice.need(found, *named)))

@@ -22,58 +22,61 @@ bootstrapped sampling switches, a StrongARM comparator and an offset trim added.
 
 ## Results
 
-The DAC array is drawn (`layout/sar_dac.tcl`), and every bench simulates its Magic extraction
-(capacitance only) with the sampling switches and the comparator from their schematics. The
-table of the sign-off report labels these rows "on the schematic", although the array in each
-run is the extraction. The model is not built, so no figure comes from it. Each figure was printed by
-`signoff sim signoff/trimsar.toml BENCH --corner CORNER` (for the array,
-`signoff sim signoff/sar_dac.toml dac --corner tt`, 20 samples) on the sources of this revision.
-These are the benches that `signoff run` judges in CI, with the same seeds.
+The datasheet (`doc/datasheet.md`) holds the ports, pin timing, transfer function and input range,
+every row with its figure, power by block, area, the model's parameters and linearity, and the
+plots. Its row table is repeated here. Every figure comes from the CI run of commit fdbc922
+(`.ci/run` on a clean clone with an empty `HOME`) unless it names another run; later commits
+change no circuit, bench, model or logic. *Extracted array* is the Magic extraction of the drawn
+DAC array (capacitance only) with the switches and the comparator from their schematics; the
+sign-off report labels these rows "on the schematic", although the array in each run is the
+extraction. *Model* rows take every parameter from block simulations of the extracted array at
+the same corner.
+
+| Row | Limit | Worst figure | At | tt | ss_cold | ff_hot | View | Bench |
+|---|---|---|---|---|---|---|---|---|
+| `codes_typical`, INL of the eight DC codes | at most 1.0 LSB | 0.66 LSB | tt | 0.66 | | | extracted array | `converter` |
+| `codes`, INL of the eight DC codes | at most 1.0 LSB | 0.66 LSB | tt | 0.66 | 0.34 | 0.00 | extracted array | `converter` |
+| `gain_error` | reported | +1.56% | ff_hot | +1.52% | +1.35% | +1.56% | extracted array | `converter` |
+| `offset` | reported | -1.00 LSB | ff_hot | -0.88 | -0.91 | -1.00 | extracted array | `converter` |
+| `power_transistors`, analog supply | at most 300 nW at tt (stretch) | 194.9 nW | tt | 194.9 | 164.0 | 304.3 | extracted array | `converter` |
+| `control_power` | reported | 381.3 nW | typical library | | | | routed | `flow` |
+| `power_nw` (goal), analog and control | at most 1000 nW | 576.2 nW | tt | 576.2 | | | extracted array and routed | `converter`, `flow` |
+| `sampled_value`, 10 kOhm source | at most 0.5 LSB | 0.086 LSB | ff_hot | 0.050 | 0.019 | 0.086 | extracted array | `sampler` |
+| `switch_stress`, supply less the largest terminal span | at least 0 mV | -14.66 mV | ff_hot | -1.31 | -11.17 | -14.66 | extracted array | `sampler`, **missed, out of reach, pending** |
+| `droop`, 2.5% and 5% from either rail | at most 1.0 LSB | 0.031 LSB | ff_hot | 0.003 | 0.009 | 0.031 | extracted array | `droop` |
+| `offset_trimmed`, 20 samples, -40, 27 and 85 C | at most 4.0 mV | 2.21 mV | tt, 85 C, sample 12 | 1.82 at -40 C, 1.19 at 27 C, 2.21 at 85 C | | | schematic | `comparator` |
+| `offset_untrimmed`, 20 samples at 27 C | reported | 6.00 mV | tt, sample 10 | mean -1.60, sigma 2.69 | | | schematic | `comparator` |
+| `comparator_noise`, a .noise estimate | reported | 180 uV | ff_hot | 146 | 118 | 180 | schematic | `comparator_noise` |
+| `sndr`, sine near Nyquist at -0.5 dBFS | at least 55 dB | 61.28 dB | tt | 61.28 | 61.31 | 61.28 | model | `model` |
+| `sndr_stretch` | at least 58 dB (stretch) | 61.28 dB | tt | 61.28 | 61.31 | 61.28 | model | `model` |
+| `model_agreement`, worst code difference on the eight DC inputs | at most 1 LSB | 1 LSB | every corner | 1 | 1 | 1 | model against extracted array | `converter` |
+| `trim_tester_transistors`, 20 samples | at most 1 code | 0 codes | tt | 0 in every sample | | | schematic comparator through d_cosim | `trim_tester` |
+| `trim_tester_model`, 20 samples | at most 1 code | 1 code | tt, sample 4 | 0 in 13 samples, 1 in 7 | | | model | `trim_tester` |
+| `logic_bench` | 0 failures | 0 of 1,035 conversions | | | | | RTL | `logic` |
+| `logic_reset` | 0 unknown outputs | 0 | | | | | RTL | `logic` |
+| `flow_routing` | 0 violations | 0 | | | | | routed | `flow` |
+| `setup_slack`, slow and fast libraries, 5% derate | at least 0 ns | 2165.021 ns | slow library | | | | routed | `flow` |
+| `hold_slack`, slow and fast libraries, 5% derate | at least 0 ns | 0.164 ns | fast library | | | | routed | `flow` |
+| `dnl_msb`, mean +- 3 sigma of 20 samples | within +-0.5 LSB | -0.35 LSB | tt | -0.35 to +0.27 | | | extracted array | `dac` (`sar_dac.toml`) |
+
+`switch_stress` is the one row missed, on `signoff/pending` as out of reach with its three
+recorded attempts in the design failures notes. The sign-off of the macro therefore ends SIGNOFF
+OPEN, and that of the drawn array SIGNOFF PASS. All four planted faults (`tests/faults/`) are
+caught.
 
 Codes of the eight DC inputs at tt after the trim search (trim code 15), from the `converter`
-run at tt:
+bench of the same run, on transistors and on the model with the run's own parameters:
 
 | Differential input (fraction of VDD) | -0.95 | -0.90 | -0.55 | -0.15 | +0.05 | +0.40 | +0.90 | +0.95 |
 |---|---|---|---|---|---|---|---|---|
-| Code | 18 | 44 | 225 | 433 | 537 | 719 | 979 | 1005 |
-
-The same run gives 771 at +0.5 VDD and 251 at -0.5 VDD, and the top plates stay between 27 and
-1172 mV while the bits are decided.
+| Code, transistors | 18 | 43 | 225 | 433 | 537 | 719 | 979 | 1005 |
+| Code, model | 18 | 44 | 226 | 434 | 537 | 719 | 979 | 1005 |
 
 The eight inputs lie on a 0.05 VDD grid, and a gain of 520 codes a VDD maps that grid onto whole
-codes. A small INL of the eight codes therefore says only that they fall near one line. The
-converter's full linearity will come from the model.
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| `codes_typical`, INL of the eight codes | at most 1.0 LSB | 0.49 | | | `converter` | met |
-| `codes`, INL of the eight codes | at most 1.0 LSB | 0.49 | 0.34 | 0.00 | `converter` | met |
-| `gain_error` | reported | +1.47% | +1.35% | +1.56% | `converter` | reported |
-| `offset` | reported | -0.76 LSB | -0.91 LSB | -1.00 LSB | `converter` | reported |
-| `power_transistors`, analog supply power | at most 300 nW at tt (stretch) | 205 nW | 172 nW | 316 nW | `converter` | met at tt |
-| `sampled_value` | at most 0.5 LSB | 0.050 | 0.019 | 0.086 | `sampler` | met |
-| `switch_stress`, supply less the largest terminal span | at least 0 mV | -1.31 | -11.17 | -14.66 | `sampler` | missed, out of reach, pending |
-| `droop`, 2.5% and 5% from either rail | at most 1.0 LSB | 0.003 | 0.009 | 0.031 | `droop` | met |
-| `offset_trimmed`, worst of 20 samples at tt | at most 4.0 mV | 1.82 at -40 C, 1.19 at 27 C, 2.21 at 85 C | | | `comparator` | met |
-| `offset_untrimmed`, 20 samples at tt, 27 C | reported | worst 6.00 mV, sigma 2.69 mV | | | `comparator` | reported |
-| `comparator_noise`, a .noise estimate | reported | 146 uV | 118 uV | 180 uV | `comparator_noise` | reported |
-| `dnl_msb`, mean +- 3 sigma of 20 samples at tt | within +-0.5 LSB | -0.35 to +0.27 LSB | | | `dac` | met |
-
-The rows of the model, the trim tester, the logic bench and the control-logic flow have no
-bench yet and stand on `signoff/pending` with every other part not built. The power row is
-judged at tt alone. The analog power rose from 160 to 205 nW at tt when the drawn array replaced
-the schematic's wire estimates, because neighbouring rows of bottom plates couple by up to
-340 fF (see the design failures notes).
-
-Other figures of the same runs:
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| First sample after reset, from discharged boost capacitors | 0.024 LSB | 0.005 LSB | 0.078 LSB |
-| Sampling time constant at low, middle and high input | 0.140, 0.144, 0.146 us | 0.162, 0.174, 0.183 us | 0.124, 0.126, 0.128 us |
-| Switch on-resistance, worst | 9.3 kOhm | 12.4 kOhm | 8.3 kOhm |
-
-The comparator bench at tt reads 4.4 to 7.1 pA drawn from either input over its 20 samples at -40, 27 and 85 C.
+codes, so their INL says only that they fall near one line. The full linearity comes from the
+model (`make linearity`, in the datasheet). The transistor codes sit 0.12 to 0.62 LSB below the
+model's code edges at every corner, so `model_agreement` is met at its bound of 1 LSB with no
+margin.
 
 ### Drawn array
 
@@ -106,12 +109,16 @@ LVS match of 2,092 devices and 24 ports, and `dnl_msb` met on the extraction. Ou
 
 ### Run time
 
-The drc check of the drawn array takes 14.0 s of wall time (19.7 s of CPU), lvs 2.7 s and pex
-2.4 s (one run each, 2 cores). Magic extracted a 64-unit trial in 0.58 s before the whole array
-was drawn. One `converter` run takes 399 s of CPU at tt, 471 s at ss_cold and 371 s at ff_hot
-with the extracted array. The whole `.ci/run` on a clean clone of commit 9087ea1 with an empty
-`HOME` took 19 min 50 s of wall time and 8,380 s of CPU (8,320 s user, 59 s system) on 8 cores,
-within the 30 minutes that CI may take.
+The whole `.ci/run` on a clean clone of commit fdbc922 with an empty `HOME` took 25 min 44 s of
+wall time and 9,973 s of CPU (9,891 s user, 82 s system) on 8 cores, within the 30 minutes that
+CI may take; the sign-off's spec group took 1,176 s of it and the four planted faults 318 s. In
+that run one `converter` bench took 387 s of CPU at tt, 425 s at ss_cold and 382 s at ff_hot, one
+`model` bench 194 s at tt (of which its block simulations 189 s and the 2,048 conversions 4.7 s),
+the `trim_tester` bench 3,091 s over its 20 samples, and the stock flow 82 s of CPU (75 s wall,
+2 cores). The drc check of the drawn array takes 14.0 s of wall time (19.7 s of CPU), lvs 2.7 s
+and pex 2.4 s (one run each, 2 cores, measured before this run). `make linearity` took 16,550 s
+of CPU and about 40 minutes of wall time on 7 cores, and `make power-blocks` 235 s of CPU on one
+core.
 
 ## Ports
 
@@ -121,7 +128,7 @@ within the 30 minutes that CI may take.
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, also the reference |
 | `clk` | in | 120 kHz for 10 kS/s, 12 clocks a conversion |
 | `rst_n` | in | asynchronous reset, active low; the first conversion after reset only charges the switches |
-| `trim[4:0]` | in | static comparator offset trim, offset binary, 16 near zero |
+| `trim[4:0]` | in | static comparator offset trim, about 1.3 mV a step at tt; code 15 nulls the offset of typical silicon |
 | `data[9:0]` | out | offset binary, 512 at zero differential input |
 | `valid` | out | high for one clock when `data` is loaded |
 
@@ -131,20 +138,25 @@ within the 30 minutes that CI may take.
 |---|---|
 | `cells/` | xschem leaf schematics, the generated DAC array (`sar_dac.py` writes `sar_dac.spice`) and the hand-written core `trimsar_core.spice` |
 | `rtl/` | `sar_logic.sv` and the d_cosim wrapper used in transistor benches |
+| `model/` | the real-number SystemVerilog model (`trimsar_model.sv`, `comparator_model.sv`), which runs `rtl/sar_logic.sv` |
+| `tb/` | the logic bench, the reset test and the tester's trim search (`trim_tester.sv`) |
+| `flow/` | `config.mk` and the SDC of `sar_logic` for the stock OpenROAD flow in `$FLOW_HOME` |
 | `layout/` | Magic Tcl script of the DAC array (`make layout` writes `build/layout/sar_dac.gds`) |
 | `crossings/` | configurations of the corner crossings, run by `make crossings` outside CI |
+| `linearity/` | configuration of the model's linearity over mismatch, run by `make linearity` outside CI |
+| `datasheet/` | configuration of the power split by block, run by `make power-blocks` outside CI |
 | `benches/` | ngspice decks and command benches |
-| `trimsar/` | measurement code of the command benches (best fit, power, trim search) and the layout rule script |
+| `trimsar/` | measurement code of the command benches (best fit, power, trim search, model parameters, spectrum) and the layout rule script |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures, corner crossings and the layout picture with its script |
+| `doc/` | datasheet, design review table, design failures, corner crossings, and the figures (`doc/figures/`, the layout picture) with the scripts that write them |
 
 ## Use
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, Python 3 with pytest and
-the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`,
-which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is
-signed off.
+The tools are ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, Yosys, OpenROAD with the
+stock flow in `$FLOW_HOME`, KLayout, Python 3 with pytest, numpy and the klayout module, the IHP
+SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does
+not contain. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Convert the eight DC inputs at the typical corner and print the codes:
 
@@ -163,5 +175,17 @@ Run each block's shortest bench at the corner crossings, outside CI (about 10 mi
 cores, recorded in `doc/crossings.rst`):
 
     make crossings
+
+Measure the model's INL, DNL and SNDR over 20 mismatch samples at each corner, and the analog
+power by block at tt, outside CI (recorded in the datasheet):
+
+    make linearity LINEARITY_JOBS=7
+    make power-blocks
+
+Write the datasheet's plots from a sign-off run and the linearity run:
+
+    python3 doc/plot_datasheet.py offset build/signoff/trimsar
+    python3 doc/plot_datasheet.py spectrum build/signoff/trimsar tt
+    python3 doc/plot_datasheet.py linearity build/linearity tt
 
 CI runs `.ci/run`, which installs what it uses, prints `signoff/pending` and calls `make test`.
