@@ -63,7 +63,7 @@ corners), about the half LSB of the floor and the comparator's residue after tri
 ## Results
 
 Every figure in this section, unless it names another run, was printed by the CI run of commit
-fdbc922: `.ci/run` on a clean clone with an empty `HOME`, which runs `signoff run
+893fb76: `.ci/run` on a clean clone with an empty `HOME`, which runs `signoff run
 signoff/trimsar.toml` and `signoff run signoff/sar_dac.toml`. Later commits change no circuit,
 bench, model or logic. The view column says what each bench simulates:
 
@@ -229,7 +229,7 @@ transistor benches (extracted array), and none is shared between benches.
 The comparator noise is drawn from a Gaussian with a fixed seed. ngspice has no periodic noise
 analysis, so the noise is an estimate from `.noise` and is labelled as one.
 
-The parameters of the CI run of fdbc922 (`model` bench, extracted array), as the model read them:
+The parameters of the CI run of 893fb76 (`model` bench, extracted array), as the model read them:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -258,12 +258,12 @@ adds little to the quantisation noise of 0.29 LSB rms: an ideal 10-bit quantizer
 
 Comparator input offset of the 20 mismatch samples at tt: untrimmed at 27 C, and with the trim
 code of the search at 27 C held at -40, 27 and 85 C; the dashed lines are the 4 mV limit of
-`offset_trimmed` (schematic, `comparator` bench of the CI run of fdbc922).
+`offset_trimmed` (schematic, `comparator` bench of the CI run of 893fb76).
 
 ![Model spectrum near Nyquist](figures/model_spectrum_tt.png)
 
 Spectrum of 2,048 model conversions of a sine of 1,019 cycles (4.98 kHz) at -0.5 dBFS, at tt
-(model, `model` bench of the CI run of fdbc922).
+(model, `model` bench of the CI run of 893fb76).
 
 ![Model INL and DNL over 20 samples](figures/model_linearity_tt.png)
 
