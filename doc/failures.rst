@@ -211,3 +211,16 @@ Model
   measure now repeats such a run with the deck's edges 0.1 ns slower, at most twice. In the second
   run five samples (tt seed 7, ss_cold seeds 2, 5, 12 and 14) ran with 2.1 ns edges, and none
   needed 2.2 ns.
+
+Run time
+--------
+
+- **CI over its 30 minutes on a slower machine.** The CI run of commit 893fb76 took 39 min 55 s
+  of wall time and 15,106 s of CPU on 8 cores, where the run of commit fdbc922, with the same
+  figures, had taken 25 min 44 s and 9,973 s on an earlier machine; the same ``make power-blocks``
+  run took 315 s of CPU alone on the later machine against 235 s on the earlier one. In that run
+  the sign-off started the 80 short comparator runs before the 20 trim tester runs, which then
+  ran last with workers idle. First attempt: the benches were listed longest first in the
+  sign-off configuration (commit 7aa79c6). The sign-off still started the comparator runs first,
+  and its CI run took 40 min 13 s and 15,590 s of CPU (spec group 1,836 s, faults 489 s), so the
+  order was restored. Not fixed: the item stays in the pending list.

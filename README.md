@@ -109,22 +109,24 @@ LVS match of 2,092 devices and 24 ports, and `dnl_msb` met on the extraction. Ou
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit 893fb76 with an empty `HOME` took 39 min 55 s of
-wall time and 15,106 s of CPU (15,002 s user, 105 s system) on 8 cores. That misses the 30
-minutes that CI aims at, and it is listed as unmet in `signoff/pending`. The sign-off's spec group
-took 1,753 s of it and the four planted faults 593 s (560 s for the three of the converter, 33 s
-for the one of the array). In that run one `converter` bench took 583 s of CPU at tt, 610 s at
-ss_cold and 538 s at ff_hot, one `model` bench 247 s at tt (of which its block simulations 238 s
-and the 2,048 conversions 9.3 s), the `trim_tester` bench 4,713 s over its 20 samples, one of the
-80 runs of the `comparator` bench about 60 s, and the stock flow 86 s of CPU (80 s wall, 2
-cores).
+The whole `.ci/run` on a clean clone of commit 893fb76 with an empty `HOME` took 39 min 55 s of wall
+time and 15,106 s of CPU (15,002 s user, 105 s system) on 8 cores. That misses the 30 minutes that
+CI aims at, and it is listed as unmet in `signoff/pending`; a second run, of commit 7aa79c6, which
+only listed the benches longest first (the sign-off kept its own start order, and the order was
+restored after it), took 40 min 13 s and 15,590 s of CPU with the same figures. In the run of
+893fb76 the sign-off's spec group took 1,753 s and the four planted faults 593 s (560 s for the
+three of the converter, 33 s for the one of the array). There one `converter` bench took 583 s of
+CPU at tt, 610 s at ss_cold and 538 s at ff_hot, one `model` bench 247 s at tt (of which its block
+simulations 238 s and the 2,048 conversions 9.3 s), the `trim_tester` bench 4,713 s over its 20
+samples, one of the 80 runs of the `comparator` bench about 60 s, and the stock flow 86 s of CPU (80
+s wall, 2 cores).
 
 The CI run of commit fdbc922, whose sources differ from these only in the droop fit and the power
 split, took 25 min 44 s of wall time and 9,973 s of CPU on an earlier machine and printed the same
 figures; there a `converter` bench took 387 s of CPU at tt and the `trim_tester` bench 3,091 s. The
 later machine is slower on one core: `make power-blocks` alone took 315 s of CPU on it (5 min 15 s
 wall) against 235 s on the earlier one, so each ngspice run there takes about 1.3 to 1.5 times as
-long. In the later run each configuration's lock check passed, 2 of 2 items. The drc check of the
+long. In both later runs each configuration's lock check passed, 2 of 2 items. The drc check of the
 drawn array takes 14.0 s of wall time (19.7 s of CPU), lvs 2.7 s and pex 2.4 s (one run each, 2
 cores, measured on the earlier machine). `make linearity` took 16,550 s of CPU and about 40 minutes
 of wall time on 7 cores of the earlier machine.
