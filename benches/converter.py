@@ -115,22 +115,25 @@ meas tran core_charge integ i(vcore) from={window[0]:g}u to={window[1]:g}u
 """, window
 
 
-def convert(header, netlist, folder, vdd, code, inputs):
-    """Run the converter on the inputs and return ({input: code}, the printed measures, the power window)."""
+def convert(header, netlist, folder, vdd, code, inputs, rewrite=None, name="converter"):
+    """Run the converter on the inputs and return ({input: code}, the printed measures, the power window).
+
+    rewrite(text, window), where given, changes the deck before it runs (the power split by block)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "build" / "cosim" / "sar_logic.vvp", folder / "sar_logic.vvp")
+    windows = []
+
+    def build(edge_ns):
+        text, window = deck(header, netlist, vdd, code, inputs, edge_ns)
+        windows.append(window)
+        return rewrite(text, window) if rewrite else text
+
     # At ss_cold the transient stopped with "timestep too small" in a well diode of a switch with
     # clock edges of 20 and 20.1 ns, and ran with 20.2 ns, which every corner now starts with. A
     # run that stops so is repeated with the edge 0.1 ns faster, at most twice.
-    for attempt, edge_ns in enumerate(CLOCK_EDGES_NS):
-        text, window = deck(header, netlist, vdd, code, inputs, edge_ns)
-        try:
-            output = ngspice.run(text, folder, "converter" if attempt == 0 else f"converter_nudged{attempt}")
-            break
-        except ngspice.SimulationError as failure:
-            if "timestep too small" not in str(failure).lower() or attempt == len(CLOCK_EDGES_NS) - 1:
-                raise
+    output = ngspice.run_nudged(build, CLOCK_EDGES_NS, folder, name)
+    window = windows[-1]
     found = ngspice.values(output)
     codes = {}
     for conversion, fraction in enumerate(inputs, start=1):

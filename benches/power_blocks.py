@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Analog supply power by block: the converter bench with each block on its own supply source.
 
-The deck is the converter bench's, with the same trim search, inputs and power window. Only the
-core is rewritten: the two sampling switches, the DAC array with its drivers, and the comparator
-with its trim each take VDD from a source of their own, so the charge each draws over the window
-is its share of the converter's analog power. The sum is the converter bench's figure."""
+The deck is the converter bench's, run by its own code with the same trim search, inputs, power
+window and repeat after a timestep failure. Only the core is rewritten: the two sampling switches,
+the DAC array with its drivers, and the comparator with its trim each take VDD from a source of
+their own, so the charge each draws over the window is its share of the converter's analog power. The sum is the converter bench's figure."""
 
 import os
 import sys
@@ -74,11 +74,9 @@ def main():
     run.mkdir(parents=True, exist_ok=True)
     core = run / "trimsar_core_split.spice"
     core.write_text(split_core((ROOT / "cells" / "trimsar_core.spice").read_text()))
-    (run / "sar_logic.vvp").write_bytes((ROOT / "build" / "cosim" / "sar_logic.vvp").read_bytes())
     inputs = converter.DC_INPUTS + converter.EXTRA_INPUTS
-    text, window = converter.deck(header, netlist, vdd, code, inputs)
-    output = ngspice.run(split_deck(text, core, vdd, window), run, "power_blocks")
-    found = ngspice.values(output)
+    _, found, window = converter.convert(header, netlist, run, vdd, code, inputs, name="power_blocks",
+                                         rewrite=lambda text, window: split_deck(text, core, vdd, window))
 
     seconds = (window[1] - window[0]) * 1e-6
     rest, *charges = ngspice.need(found, "core_charge", *[f"{block}_charge" for block in BLOCKS])

@@ -9,7 +9,85 @@ CASES = Path(__file__).resolve().parent / "cases"
 ROUTE_DRC = (CASES / "flow_route_drc.rpt").read_text()
 TIMING = (CASES / "flow_timing.log").read_text()
 POWER = (CASES / "flow_power.log").read_text()
-VCD = (CASES / "flow_activity.vcd").read_text()
+# A value-change dump in the shape of Icarus's, typed in with the few changes the tests need.
+VCD = """$comment
+	Typed-in case for the activity reader: a clock, a two-bit state, a flag that starts unknown,
+	a parameter, which carries no activity, and a signal of the outer scope.
+$end
+$timescale
+	1ps
+$end
+$scope module top $end
+$var reg 1 ! other $end
+$scope module dut $end
+$var wire 1 " clk $end
+$var parameter 4 # WIDTH $end
+$var reg 2 $ state [1:0] $end
+$var reg 1 % flag $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+b1011 #
+$end
+#0
+$dumpvars
+0!
+0"
+b0 $
+x%
+$end
+#5000
+1"
+#10000
+0"
+0%
+#15000
+1"
+#20000
+0"
+b1 $
+#25000
+1"
+#30000
+0"
+1!
+#35000
+1"
+#40000
+0"
+b11 $
+#45000
+1"
+#50000
+0"
+1%
+#55000
+1"
+#60000
+0"
+b0 $
+#65000
+1"
+#70000
+0"
+0!
+#75000
+1"
+0%
+#80000
+0"
+#85000
+1"
+#90000
+0"
+1!
+#95000
+1"
+#100000
+0"
+"""
 
 
 def router_log(count):

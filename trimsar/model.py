@@ -313,16 +313,14 @@ def measure_droop(header, netlist, folder):
     # switch at a strobe edge in 5 of 60 samples of the linearity run. A run that stops so is
     # repeated with every edge of the deck 0.1 ns slower, at most twice.
     deck = runnable(DROOP_DECK, header, netlist)
-    for attempt, edge_ns in enumerate(DROOP_EDGES_NS):
-        nudged = deck if attempt == 0 else re.sub(r"(?m)^(\.param\b.*?\bedge=)2n(?=\s|$)", rf"\g<1>{edge_ns:g}n", deck)
+
+    def build(edge_ns):
+        nudged = re.sub(r"(?m)^(\.param\b.*?\bedge=)2n(?=\s|$)", rf"\g<1>{edge_ns:g}n", deck)
         if nudged.count(f"edge={edge_ns:g}n") != 1:
             raise ModelError(f"the droop deck's edge could not be set to {edge_ns:g} ns")
-        try:
-            output = ngspice.run(nudged, folder, "droop" if attempt == 0 else f"droop_nudged{attempt}")
-            break
-        except ngspice.SimulationError as failure:
-            if "timestep too small" not in str(failure).lower() or attempt == len(DROOP_EDGES_NS) - 1:
-                raise
+        return nudged
+
+    output = ngspice.run_nudged(build, DROOP_EDGES_NS, folder, "droop")
     found = ngspice.values(output)
     result, points = {}, {}
     for side, named in DROOP_POINTS.items():

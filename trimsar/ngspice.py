@@ -46,6 +46,22 @@ def run(deck_text, folder, name, timeout=3600):
     return done.stdout
 
 
+def run_nudged(build, edges, folder, name):
+    """Output of the deck build(edge) for the first edge of edges whose run does not stop with
+    'timestep too small'; the runs after the first are labelled name_nudged1, name_nudged2.
+
+    Such a stop depends on one exact step of a fast edge, and the same deck runs with the edge a
+    tenth of a nanosecond away. Every other failure, and a stop at the last edge, is raised."""
+    for attempt, edge in enumerate(edges):
+        label = name if attempt == 0 else f"{name}_nudged{attempt}"
+        try:
+            return run(build(edge), folder, label)
+        except SimulationError as failure:
+            if "timestep too small" not in str(failure).lower() or attempt == len(edges) - 1:
+                raise
+    raise ValueError(f"no edge to run {name} with")
+
+
 def values(text):
     """{name: last value} of the 'name = number' lines; a measure that failed raises."""
     failed = [a or b for a, b in FAILED.findall(text)]

@@ -150,13 +150,7 @@ def run_nudged(build, folder, name):
     exact input and strobe edge. A 1 uV change of the differential input or 0.1 ns on the clock edge
     lets the same step run, so such a deck is run again with the clock edge 0.1 ns slower, at most
     twice. Every other failure stops the bench."""
-    for attempt in range(ATTEMPTS):
-        label = name if attempt == 0 else f"{name}_nudged{attempt}"
-        try:
-            return ngspice.run(build(EDGE + attempt * NUDGE), folder, label)
-        except ngspice.SimulationError as failure:
-            if "timestep too small" not in str(failure).lower() or attempt == ATTEMPTS - 1:
-                raise
+    return ngspice.run_nudged(build, [EDGE + attempt * NUDGE for attempt in range(ATTEMPTS)], folder, name)
 
 
 def decide_deck(header, netlist, vdd, code, temp=TRIM_TEMP, edge=EDGE):
