@@ -25,12 +25,13 @@ bootstrapped sampling switches, a StrongARM comparator and an offset trim added.
 The datasheet (`doc/datasheet.md`) holds the ports, pin timing, transfer function and input range,
 every row with its figure, power by block, area, the model's parameters and linearity, and the
 plots. Its row table is repeated here. Every figure comes from the CI run of commit 893fb76
-(`.ci/run` on a clean clone with an empty `HOME`) unless it names another run; later commits
-change no circuit, bench, model or logic. *Extracted array* is the Magic extraction of the drawn
-DAC array (capacitance only) with the switches and the comparator from their schematics; the
-sign-off report labels these rows "on the schematic", although the array in each run is the
-extraction. *Model* rows take every parameter from block simulations of the extracted array at
-the same corner.
+(`.ci/run` on a clean clone with an empty `HOME`) unless it names another run; later commits change
+no circuit or logic, and the one that gave the benches and the model one repeat after a timestep
+failure (f21780b) printed the same figures in its own CI run. *Extracted array* is the Magic
+extraction of the drawn DAC array (capacitance only) with the switches and the comparator from their
+schematics; the sign-off report labels these rows "on the schematic", although the array in each run
+is the extraction. *Model* rows take every parameter from block simulations of the extracted array
+at the same corner.
 
 | Row | Limit | Worst figure | At | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -113,8 +114,11 @@ The whole `.ci/run` on a clean clone of commit 893fb76 with an empty `HOME` took
 time and 15,106 s of CPU (15,002 s user, 105 s system) on 8 cores. That misses the 30 minutes that
 CI aims at, and it is listed as unmet in `signoff/pending`; a second run, of commit 7aa79c6, which
 only listed the benches longest first (the sign-off kept its own start order, and the order was
-restored after it), took 40 min 13 s and 15,590 s of CPU with the same figures. In the run of
-893fb76 the sign-off's spec group took 1,753 s and the four planted faults 593 s (560 s for the
+restored after it), took 40 min 13 s and 15,590 s of CPU with the same figures. The last, of commit
+f21780b in a clone with no shared folder beside it (so the lock check had nothing to compare), took
+34 min 33 s and 13,182 s of CPU (spec group 1,546 s, the converter's three faults 458 s and the
+array's 28 s) with the same figures again; the machine's speed varied between the runs. In the run
+of 893fb76 the sign-off's spec group took 1,753 s and the four planted faults 593 s (560 s for the
 three of the converter, 33 s for the one of the array). There one `converter` bench took 583 s of
 CPU at tt, 610 s at ss_cold and 538 s at ff_hot, one `model` bench 247 s at tt (of which its block
 simulations 238 s and the 2,048 conversions 9.3 s), the `trim_tester` bench 4,713 s over its 20
@@ -126,10 +130,10 @@ split, took 25 min 44 s of wall time and 9,973 s of CPU on an earlier machine an
 figures; there a `converter` bench took 387 s of CPU at tt and the `trim_tester` bench 3,091 s. The
 later machine is slower on one core: `make power-blocks` alone took 315 s of CPU on it (5 min 15 s
 wall) against 235 s on the earlier one, so each ngspice run there takes about 1.3 to 1.5 times as
-long. In both later runs each configuration's lock check passed, 2 of 2 items. The drc check of the
-drawn array takes 14.0 s of wall time (19.7 s of CPU), lvs 2.7 s and pex 2.4 s (one run each, 2
-cores, measured on the earlier machine). `make linearity` took 16,550 s of CPU and about 40 minutes
-of wall time on 7 cores of the earlier machine.
+long. In the runs of 893fb76 and 7aa79c6 each configuration's lock check passed, 2 of 2 items. The
+drc check of the drawn array takes 14.0 s of wall time (19.7 s of CPU), lvs 2.7 s and pex 2.4 s (one
+run each, 2 cores, measured on the earlier machine). `make linearity` took 16,550 s of CPU and about
+40 minutes of wall time on 7 cores of the earlier machine.
 
 ## Ports
 

@@ -64,8 +64,9 @@ corners), about the half LSB of the floor and the comparator's residue after tri
 
 Every figure in this section, unless it names another run, was printed by the CI run of commit
 893fb76: `.ci/run` on a clean clone with an empty `HOME`, which runs `signoff run
-signoff/trimsar.toml` and `signoff run signoff/sar_dac.toml`. Later commits change no circuit,
-bench, model or logic. The view column says what each bench simulates:
+signoff/trimsar.toml` and `signoff run signoff/sar_dac.toml`. Later commits change no circuit or
+logic; the one that gave the benches and the model one repeat after a timestep failure (f21780b)
+printed the same figures in its own CI run. The view column says what each bench simulates:
 
 - *extracted array*: the DAC array from the Magic extraction of its layout (capacitance only),
   with the sampling switches and the comparator from their schematics;
@@ -176,13 +177,13 @@ All at 10 kS/s (120 kHz clock), typical corner, 1.2 V, 27 C.
 | Control logic, total (leakage 33.2 nW included above) | 381.3 nW | routed, typical library | CI run, `flow` |
 | **Macro** | **576.2 nW** (goal at most 1000 nW) | | CI run, `power_nw` |
 
-The analog split comes from `make power-blocks`, run on the sources committed with this datasheet:
-the `power_blocks` bench of `datasheet/trimsar.toml` repeats the converter bench at tt (same trim
-search, inputs and 800 us window) with the switches, the DAC and the comparator each on a supply
-source of its own, and nothing left on the core's own supply pin. The sum is 0.1 nW below the CI
-run's 194.9 nW; the two decks differ only in the supply sources and the measures. The DAC takes 82%
-of the analog power: 16.0 pJ a conversion for both sides, 1.6 times the C VDD^2 of one side's 6.91
-pF (9.95 pJ).
+The analog split comes from `make power-blocks`, run on the sources of commit 893fb76 and again,
+with the same figures, on those of f21780b: the `power_blocks` bench of `datasheet/trimsar.toml`
+repeats the converter bench at tt (same trim search, inputs and 800 us window) with the switches,
+the DAC and the comparator each on a supply source of its own, and nothing left on the core's own
+supply pin. The sum is 0.1 nW below the CI run's 194.9 nW; the two decks differ only in the supply
+sources and the measures. The DAC takes 82% of the analog power: 16.0 pJ a conversion for both
+sides, 1.6 times the C VDD^2 of one side's 6.91 pF (9.95 pJ).
 
 The control power is OpenSTA's at the typical library with the activity of the logic bench at 120
 kHz: the VCD gives the activity of the 36 ports and the RTL bits give the 28 flip-flop outputs, and
