@@ -114,10 +114,12 @@ The whole `.ci/run` on a clean clone of commit 893fb76 with an empty `HOME` took
 time and 15,106 s of CPU (15,002 s user, 105 s system) on 8 cores. That misses the 30 minutes that
 CI aims at, and it is listed as unmet in `signoff/pending`; a second run, of commit 7aa79c6, which
 only listed the benches longest first (the sign-off kept its own start order, and the order was
-restored after it), took 40 min 13 s and 15,590 s of CPU with the same figures. The last, of commit
+restored after it), took 40 min 13 s and 15,590 s of CPU with the same figures. A third, of commit
 f21780b in a clone with no shared folder beside it (so the lock check had nothing to compare), took
 34 min 33 s and 13,182 s of CPU (spec group 1,546 s, the converter's three faults 458 s and the
-array's 28 s) with the same figures again; the machine's speed varied between the runs. In the run
+array's 28 s) with the same figures again, and a fourth, of commit 6ca6eff (docs only after f21780b)
+in the same kind of clone, took 30 min 31 s and 11,641 s of CPU (spec group 1,362 s, the converter's
+faults 406 s), still with the same figures; the machine's speed varied between the runs. In the run
 of 893fb76 the sign-off's spec group took 1,753 s and the four planted faults 593 s (560 s for the
 three of the converter, 33 s for the one of the array). There one `converter` bench took 583 s of
 CPU at tt, 610 s at ss_cold and 538 s at ff_hot, one `model` bench 247 s at tt (of which its block
