@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -7,61 +6,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from trimsar import ngspice, trim  # noqa: E402
 
-RESOLUTION = 0.05e-3
-SPAN = 40e-3
 HOLD_INPUTS = [10e-3, -10e-3, 0.5e-3, -0.5e-3, 10e-3]   # about the trimmed offset, one a clock
-SETTLE = 20e-9
+SETTLE = trim.SETTLE
 LEAK_LEVELS = [0.0, 0.25, 0.5, 0.75, 1.0]               # inp as a fraction of VDD, inn mirrored
 LEAK_SPLIT = 10e-3                                      # at mid-scale, so every clock decides alike
-LEAK_CLOCKS = 2
+LEAK_CLOCKS = 1
 LEAK_RELTOL = 1e-5                                      # tighter than the header's 1e-4, see leak_deck
+TRIMMED_SPAN = 3e-3                                     # first window of the trimmed search, +-
+UNTRIMMED_SPAN = 1.5e-3                                 # about the offset that the trim code predicts
 
 
-def bisection(name, span, vdd):
-    """Control lines that search the differential input for the decision's flip within +-span."""
-    steps = math.ceil(math.log2(2 * span / RESOLUTION))
-    middle = vdd / 2
-    return [
-        f"let low = {-span:g}",
-        f"let high = {span:g}",
-        "let low_moved = 0",
-        "let high_moved = 0",
-        "let unsettled = 0",
-        "let step = 0",
-        f"while step < {steps}",
-        "  let mid = (low + high) / 2",
-        f"  alter vinp dc = {middle:g} + mid / 2",
-        f"  alter vinn dc = {middle:g} - mid / 2",
-        f"  tran 200n {trim.PERIOD - SETTLE:g}",
-        "  let volts = v(decision)[length(v(decision)) - 1]",
-        f"  if volts > {0.8 * vdd:g}",
-        "    let high = mid",
-        "    let high_moved = 1",
-        "  else",
-        f"    if volts < {0.2 * vdd:g}",
-        "      let low = mid",
-        "      let low_moved = 1",
-        "    else",
-        "      let unsettled = unsettled + 1",
-        "      let low = mid",
-        "    end",
-        "  end",
-        "  let step = step + 1",
-        "end",
-        *(f"echo {name}_{word} = $&{word}" for word in ("low", "high", "low_moved", "high_moved", "unsettled")),
-    ]
+def offset_deck(header, netlist, vdd, code, untrimmed=True, edge=trim.EDGE):
+    """Offset at the found code, then at mid-code, at the corner's temperature.
 
-
-def offset_deck(header, netlist, vdd, code, edge=trim.EDGE):
-    """Offset at the found code, then at mid-code, at the corner's temperature."""
+    The untrimmed search starts about the offset that the trimmed one and the code's distance from
+    mid-code predict, and both widen to the whole span when the flip lies outside their window."""
     middle = f"{vdd / 2:g}"
     control = [".control", "set num_threads=1", "save decision"]
-    control += bisection("trimmed", SPAN, vdd)
-    for bit, value in zip(reversed(range(trim.BITS)), trim.bits_of(trim.MID_CODE)):
-        control.append(f"alter vtrim{bit} dc = {value * vdd:g}")
-    control += bisection("untrimmed", SPAN, vdd)
+    control += trim.bisection("trimmed", vdd, TRIMMED_SPAN)
+    if untrimmed:
+        for bit, value in zip(reversed(range(trim.BITS)), trim.bits_of(trim.MID_CODE)):
+            control.append(f"alter vtrim{bit} dc = {value * vdd:g}")
+        predicted = f"$trimmed_offset + {(code - trim.MID_CODE) * trim.STEP_ESTIMATE:g}"
+        control += trim.bisection("untrimmed", vdd, UNTRIMMED_SPAN, predicted)
     control += [".endc", ".end", ""]
-    return trim.circuit(header, netlist, vdd, code, (middle, middle), edge=edge) + "\n".join(control)
+    return trim.circuit(header, netlist, vdd, code, (middle, middle), edge=edge, delay=trim.RESET) + \
+        "\n".join(control)
 
 
 def hold_deck(header, netlist, vdd, code, offset, edge=trim.EDGE):
@@ -121,23 +91,20 @@ def leak_deck(header, netlist, vdd, code, edge=trim.EDGE):
     return trim.circuit(header, netlist, vdd, code, first, edge=edge, sensed=True) + "\n".join(control)
 
 
-def offset_of(found, name):
-    low, high, low_moved, high_moved, unsettled = ngspice.need(
-        found, *(f"{name}_{word}" for word in ("low", "high", "low_moved", "high_moved", "unsettled")))
-    return trim.bracketed_offset(low, high, low_moved, high_moved, unsettled, RESOLUTION)
-
-
 def main():
     header, netlist = ngspice.signoff_inputs()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    untrimmed = float(os.environ["SIGNOFF_TEMP"]) == trim.TRIM_TEMP    # the only row of it is at 27 C
 
     code = trim.find_code(header, netlist, folder, vdd)
 
-    found = ngspice.values(trim.run_nudged(lambda edge: offset_deck(header, netlist, vdd, code, edge),
+    found = ngspice.values(trim.run_nudged(lambda edge: offset_deck(header, netlist, vdd, code, untrimmed, edge),
                                            folder, "offset"))
-    trimmed = offset_of(found, "trimmed")
-    untrimmed = offset_of(found, "untrimmed")
+    trimmed = trim.offset_of(found, "trimmed")
+    offsets = [("trimmed", trimmed)]
+    if untrimmed:
+        offsets.append(("untrimmed", trim.offset_of(found, "untrimmed")))
 
     found = ngspice.values(trim.run_nudged(lambda edge: hold_deck(header, netlist, vdd, code, trimmed, edge),
                                            folder, "hold"))
@@ -152,10 +119,9 @@ def main():
     leak = trim.input_leak(found, len(LEAK_LEVELS))
 
     print(f"trim_code = {code}")
-    print(f"offset_trimmed_mv = {abs(trimmed) * 1e3:.4f}")
-    print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.4f}")
-    print(f"offset_trimmed_signed_mv = {trimmed * 1e3:.4f}")
-    print(f"offset_untrimmed_signed_mv = {untrimmed * 1e3:.4f}")
+    for name, offset in offsets:
+        print(f"offset_{name}_mv = {abs(offset) * 1e3:.4f}")
+        print(f"offset_{name}_signed_mv = {offset * 1e3:.4f}")
     print(f"latch_losses = {trim.latch_losses(held, vdd)}")
     print(f"hold_decision_errors = {errors}")
     print(f"input_leak_pa = {leak * 1e12:.3f}")

@@ -2,6 +2,8 @@ import math
 
 import pytest
 
+from tests.cases.array_netlist import array_netlist
+from tests.cases.toy_comparator import VDD, toy_deck
 from trimsar import comparator_parameters, ngspice, trim
 
 
@@ -82,12 +84,17 @@ def test_missing_or_bad_noise_fails(text):
 
 
 # DECKS
-def test_offset_deck_probes_each_bit_alone(tmp_path):
+@pytest.fixture
+def bench_files(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
-    netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
-    deck = comparator_parameters.offset_deck(header, netlist, 1.2, temp=27)
+    netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n" + array_netlist())
+    return header, netlist
+
+
+def test_offset_deck_probes_each_bit_alone(bench_files):
+    deck = comparator_parameters.offset_deck(*bench_files, 1.2, temp=27)
     assert ".temp 27" in deck
     assert deck.index("xdut ") < deck.index("xstrobe ") < deck.index("xarray ")
     for code in comparator_parameters.PROBE_CODES:
@@ -95,3 +102,50 @@ def test_offset_deck_probes_each_bit_alone(tmp_path):
     before_code_4 = deck.split("echo code_2_unsettled")[1].split("let low = ")[0]
     assert "alter vtrim2 dc = 1.2" in before_code_4
     assert sum(line.endswith("dc = 1.2") for line in before_code_4.splitlines() if "vtrim" in line) == 1
+
+
+def measured(tmp_path, zero, weights):
+    deck = toy_deck(comparator_parameters.offset_control(VDD, stop=1e-6), zero, weights)
+    found = ngspice.values(ngspice.run(deck, tmp_path, "offsets"))
+    return comparator_parameters.trim_figures({code: trim.offset_of(found, f"code_{code}")
+                                               for code in comparator_parameters.PROBE_CODES}), found
+
+
+@pytest.mark.parametrize("zero, weights", [
+    (16.26e-3, [-1.36e-3, -2.69e-3, -5.23e-3, -10.31e-3, -20.11e-3]),    # tt, 27 C
+    (24.1e-3, [-1.58e-3, -3.1e-3, -6.2e-3, -12.5e-3, -24.9e-3]),         # a larger step
+    (-9.1e-3, [0.7e-3, 1.4e-3, 2.9e-3, 5.6e-3, 11.2e-3]),                # the opposite sign, far outside the windows
+])
+def test_offsets_within_the_resolution(tmp_path, zero, weights):
+    figures, _ = measured(tmp_path, zero, weights)
+    assert figures["comparator_offset_zero_v"] == pytest.approx(zero, abs=trim.RESOLUTION / 2)
+    for bit, weight in enumerate(weights):
+        assert figures[f"comparator_trim_weight_v_{bit}"] == pytest.approx(weight, abs=trim.RESOLUTION)
+
+
+def test_windows_hold_at_the_typical_step(tmp_path):
+    _, found = measured(tmp_path, 16.26e-3, [-1.36e-3, -2.69e-3, -5.23e-3, -10.31e-3, -20.11e-3])
+    widths = [found[f"code_{code}_high"] - found[f"code_{code}_low"] for code in comparator_parameters.PROBE_CODES]
+    assert min(widths) > 2 * trim.SPAN / 2 ** 11 * 1.1    # no search had to widen
+
+
+def test_dead_bit_is_still_found(tmp_path):
+    with pytest.raises(ValueError, match="one sign"):
+        measured(tmp_path, 16.26e-3, [-1.36e-3, 0.0, -5.23e-3, -10.31e-3, -20.11e-3])
+
+
+def test_noise_deck_takes_the_reduced_arrays(bench_files):
+    deck = comparator_parameters.noise_deck(*bench_files, 1.2, temp=27)
+    arrays = [line for line in deck.splitlines() if line.startswith("xarray")]
+    assert arrays == ["xarray_noise plate_p inn_noise vdd 0 sar_dac_held",
+                      "xarray_time inp_time inn_time vdd 0 sar_dac_held"]
+    assert ".subckt sar_dac_held top_p top_n vdd vss" in deck
+
+
+def test_noise_deck_with_another_array_fails(bench_files, monkeypatch, tmp_path):
+    moved = tmp_path / "comparator_noise.sp"
+    moved.write_text(comparator_parameters.NOISE_DECK.read_text().replace(
+        "xarray_time inp_time inn_time vdd 0 0", "xarray_time inp_time inn_time vdd vdd 0"))
+    monkeypatch.setattr(comparator_parameters, "NOISE_DECK", moved)
+    with pytest.raises(ValueError, match="mid-scale"):
+        comparator_parameters.noise_deck(*bench_files, 1.2, temp=27)

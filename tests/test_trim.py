@@ -2,6 +2,8 @@ import re
 
 import pytest
 
+from tests.cases.array_netlist import array_netlist
+from tests.cases.toy_comparator import VDD, toy_deck
 from trimsar import ngspice, trim
 
 STEP = 1.25e-3
@@ -106,6 +108,74 @@ def test_bits_of():
             trim.bits_of(code)
 
 
+# SEARCH IN ONE DECK
+def run_search(tmp_path, zero):
+    deck = toy_deck(trim.search_control(VDD, stop=1e-6), zero * STEP, [-STEP * 2 ** bit for bit in range(trim.BITS)])
+    return ngspice.values(ngspice.run(deck, tmp_path, "search"))
+
+
+@pytest.mark.parametrize("zero", [-3.0, 0.5, 7.5, 12.4, 15.9, 16.2, 30.5, 40.0])
+def test_search_deck_lands_where_search_does(tmp_path, zero):
+    offset_at = lambda code: (zero - code) * STEP
+    code = trim.code_of(run_search(tmp_path, zero), VDD)
+    assert code == trim.search(shorted(offset_at)[0], rising=True)
+    assert code == last_before_flip(offset_at, rising=True)
+
+
+def test_code_of_reads_each_trial():
+    found = {f"trial_{bit}_volts": VDD * (bit in (4, 1)) for bit in range(trim.BITS)}
+    assert trim.code_of(found, VDD) == 0b01101
+
+
+@pytest.mark.parametrize("bad", [None, 0.6])
+def test_code_of_missing_or_unsettled_trial_fails(bad):
+    found = {f"trial_{bit}_volts": 0.0 for bit in range(trim.BITS)}
+    if bad is None:
+        del found["trial_2_volts"]
+    else:
+        found["trial_2_volts"] = bad
+    with pytest.raises(ngspice.SimulationError):
+        trim.code_of(found, VDD)
+
+
+# BISECTION
+def run_bisection(tmp_path, control, zero, weights=(0.0,) * trim.BITS):
+    return ngspice.values(ngspice.run(toy_deck(control, zero, list(weights)), tmp_path, "bisection"))
+
+
+@pytest.mark.parametrize("offset", [1.234e-3, -2.71e-3, 0.0123e-3])
+def test_bisection_in_its_window(tmp_path, offset):
+    found = run_bisection(tmp_path, trim.bisection("trimmed", VDD, 3e-3, stop=1e-6), offset)
+    low, high = found["trimmed_low"], found["trimmed_high"]
+    assert high - low == pytest.approx(6e-3 / 2 ** 7, rel=1e-3)
+    assert low < offset <= high
+    assert trim.offset_of(found, "trimmed") == pytest.approx(offset, abs=trim.RESOLUTION / 2)
+
+
+@pytest.mark.parametrize("offset", [25.3e-3, -7.7e-3])
+def test_bisection_widens_past_its_window(tmp_path, offset):
+    found = run_bisection(tmp_path, trim.bisection("trimmed", VDD, 3e-3, stop=1e-6), offset)
+    assert found["trimmed_high"] - found["trimmed_low"] == pytest.approx(2 * trim.SPAN / 2 ** 11, rel=1e-3)
+    assert trim.offset_of(found, "trimmed") == pytest.approx(offset, abs=trim.RESOLUTION / 2)
+
+
+@pytest.mark.parametrize("offset", [45e-3, -41e-3])
+def test_bisection_past_the_span_fails(tmp_path, offset):
+    found = run_bisection(tmp_path, trim.bisection("trimmed", VDD, 3e-3, stop=1e-6), offset)
+    with pytest.raises(ngspice.SimulationError, match="outside"):
+        trim.offset_of(found, "trimmed")
+
+
+def test_bisection_centred_on_an_earlier_offset(tmp_path):
+    control = trim.bisection("first", VDD, 3e-3, stop=1e-6)
+    control += [f"alter vtrim0 dc = {VDD:g}"]
+    control += trim.bisection("second", VDD, 1e-3, "$first_offset - 6e-3", stop=1e-6)
+    found = run_bisection(tmp_path, control, 1.1e-3, [-6.4e-3] + [0.0] * (trim.BITS - 1))
+    assert found["second_high"] - found["second_low"] == pytest.approx(2e-3 / 2 ** 6, rel=1e-3)
+    assert trim.offset_of(found, "first") == pytest.approx(1.1e-3, abs=trim.RESOLUTION / 2)
+    assert trim.offset_of(found, "second") == pytest.approx(-5.3e-3, abs=trim.RESOLUTION / 2)
+
+
 # OFFSET BRACKET
 def test_bracketed_offset():
     assert trim.bracketed_offset(-2.02e-3, -1.99e-3, 1, 1, 0, 0.05e-3) == pytest.approx(-2.005e-3)
@@ -141,30 +211,47 @@ def test_latch_check_needs_decisions():
 
 
 # BENCH CIRCUIT
-def test_comparator_is_the_first_instance(tmp_path):
+@pytest.fixture
+def bench_files(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text(".param vdd=1.2\n")
     netlist.write_text(".subckt comparator inp inn strobe trim4 trim3 trim2 trim1 trim0 decision vdd vss\n.ends\n"
-                       ".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
-    deck = trim.circuit(header, netlist, 1.2, 16, ("0.6", "0.6"))
-    instances = re.findall(r"(?im)^x\S*\s.*$", deck)
+                       ".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n" + array_netlist())
+    return header, netlist
+
+
+def test_comparator_is_the_first_instance(bench_files):
+    deck = trim.circuit(*bench_files, 1.2, 16, ("0.6", "0.6"))
+    top_level = re.sub(r"(?ims)^\.subckt\b.*?^\.ends\b.*?$", "", deck)
+    instances = re.findall(r"(?im)^x\S*\s.*$", top_level)
     assert instances[0].split()[-1] == "comparator"
     assert deck.count(".subckt sg13g2_buf_1") == 0
     assert "vtrim4 trim4_in 0 1.2" in deck and "vtrim0 trim0_in 0 0" in deck
 
 
 @pytest.mark.parametrize("sensed, plates", [(False, "inp inn"), (True, "plate_p plate_n")])
-def test_inputs_carry_the_array_at_mid_scale(tmp_path, sensed, plates):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text(".param vdd=1.2\n")
-    netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
-    deck = trim.circuit(header, netlist, 1.2, 16, ("0.6", "0.6"), sensed=sensed)
-    arrays = re.findall(r"(?im)^x\S*\s.*\ssar_dac$", deck)
-    codes = "vdd" + " 0" * 9 + " 0" + " vdd" * 9
-    assert arrays == [f"xarray {plates} {codes} vdd 0 sar_dac"]
+def test_inputs_carry_the_array_at_mid_scale(bench_files, sensed, plates):
+    deck = trim.circuit(*bench_files, 1.2, 16, ("0.6", "0.6"), sensed=sensed)
+    arrays = re.findall(r"(?im)^x\S*\s.*\ssar_dac\w*$", deck)
+    assert arrays == [f"xarray {plates} vdd 0 sar_dac_held"]
     assert not re.search(r"(?im)^c\S*\s+(inp|inn|plate_p|plate_n)\s", deck)
+
+    # bit 9 and the terminating unit on VSS and bits 8 to 0 on VDD for P, mirrored for N
+    units = {}
+    for line in deck.split(".subckt sar_dac_held")[1].split(".ends")[0].splitlines():
+        words = line.split()
+        if len(words) > 3 and words[3] == "cap_cmim":
+            settings = dict(word.split("=") for word in words[4:])
+            units[(words[1], words[2])] = float(settings["w"]) * float(settings["l"]) / 4e-12
+    assert units == pytest.approx({("top_p", "vss"): 513, ("top_p", "vdd"): 511,
+                                   ("top_n", "vss"): 512, ("top_n", "vdd"): 512})
+
+
+def test_strobe_waits_for_its_delay(bench_files):
+    deck = trim.circuit(*bench_files, 1.2, 16, ("0.6", "0.6"), delay=trim.RESET)
+    assert re.search(rf"(?m)^vclock clock 0 pulse\(0 1\.2 {trim.RESET:g} ", deck)
+    assert trim.decision_stop() == pytest.approx(trim.RESET + trim.HALF - trim.SETTLE)
 
 
 # STALLED STEPS

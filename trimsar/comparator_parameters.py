@@ -1,37 +1,68 @@
 import math
+import re
 from pathlib import Path
 
-from benches import comparator as bench
-from trimsar import ngspice, trim
+from trimsar import array_load, ngspice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 NOISE_DECK = ROOT / "benches" / "comparator_noise.sp"
 
 PROBE_CODES = [0] + [1 << bit for bit in range(trim.BITS)]   # code 0, then each trim bit alone
+TOP = 1 << (trim.BITS - 1)
+ZERO_SPAN = 12e-3                 # +- about the offset at code 0 that the estimated step predicts
+TOP_SPAN = 6e-3                   # +- about code 0 less 16 estimated steps
+BIT_SPAN = 1.5e-3                 # +- on the line between code 0 and the top bit
+
+
+def centre(code):
+    """Expected offset at a probe code, as an expression of the offsets already found."""
+    if code == 0:
+        return f"{TOP * trim.STEP_ESTIMATE:g}"
+    if code == TOP:
+        return f"$code_0_offset - {TOP * trim.STEP_ESTIMATE:g}"
+    return f"$code_0_offset + ($code_{TOP}_offset - $code_0_offset) * {code / TOP:g}"
+
+
+def offset_control(vdd, stop=None):
+    """Control lines of one bisection of the offset at each probe code.
+
+    Code 0 comes first and the top bit next, and each later search starts in a window about the
+    offset that those predict; a flip outside its window widens the search to the whole span."""
+    lines = []
+    spans = {0: ZERO_SPAN, TOP: TOP_SPAN}
+    for code in [0, TOP] + [code for code in PROBE_CODES if code not in (0, TOP)]:
+        for bit, value in zip(reversed(range(trim.BITS)), trim.bits_of(code)):
+            lines.append(f"alter vtrim{bit} dc = {value * vdd:g}")
+        lines += trim.bisection(f"code_{code}", vdd, spans.get(code, BIT_SPAN), centre(code), stop)
+    return lines
 
 
 def offset_deck(header, netlist, vdd, temp=None, edge=trim.EDGE):
-    """One bisection of the offset at each probe code, in the comparator bench's circuit."""
+    """The offset at each probe code, in the comparator bench's circuit."""
     middle = f"{vdd / 2:g}"
-    control = [".control", "set num_threads=1", "save decision"]
-    for code in PROBE_CODES:
-        for bit, value in zip(reversed(range(trim.BITS)), trim.bits_of(code)):
-            control.append(f"alter vtrim{bit} dc = {value * vdd:g}")
-        control += bench.bisection(f"code_{code}", bench.SPAN, vdd)
-    control += [".endc", ".end", ""]
-    return trim.circuit(header, netlist, vdd, PROBE_CODES[0], (middle, middle), temp, edge) + "\n".join(control)
+    control = [".control", "set num_threads=1", "save decision", *offset_control(vdd), ".endc", ".end", ""]
+    return trim.circuit(header, netlist, vdd, PROBE_CODES[0], (middle, middle), temp, edge, delay=trim.RESET) + \
+        "\n".join(control)
 
 
 def noise_deck(header, netlist, vdd, temp=None):
-    """The comparator_noise deck with the models, cells and kit buffer that signoff would supply."""
+    """The comparator_noise deck with the models, cells and kit buffer that signoff would supply,
+    and with each mid-scale array reduced as in the comparator bench (array_load.held)."""
     netlist = Path(netlist)
+    text = netlist.read_text()
     title, body = NOISE_DECK.read_text().split("\n", 1)
+    arrays = re.compile(rf"(?im)^(x\S+\s+\S+\s+\S+)\s+((?:\S+\s+){{20}})vdd\s+0\s+{array_load.ARRAY}\s*$")
+    found = arrays.findall(body)
+    if len(found) != 2 or any(codes.split() != trim.MID_SCALE for _, codes in found):
+        raise ValueError(f"{NOISE_DECK.name} no longer holds two arrays at mid-scale")
+    body = arrays.sub(rf"\1 vdd 0 {array_load.HELD}", body)
     lines = [title, f'.include "{Path(header).resolve()}"']
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += [f".param vdd={vdd:g}",
               f'.include "{netlist.resolve()}"',
-              trim.buffer_cell(netlist.read_text())]
+              trim.buffer_cell(text),
+              array_load.held(text, trim.MID_SCALE)]
     return "\n".join(lines) + "\n" + body
 
 
@@ -75,7 +106,7 @@ def measure(header, netlist, folder, vdd, temp=None):
     folder = Path(folder)
     found = ngspice.values(trim.run_nudged(lambda edge: offset_deck(header, netlist, vdd, temp, edge),
                                            folder, "comparator_offsets"))
-    offsets = {code: bench.offset_of(found, f"code_{code}") for code in PROBE_CODES}
+    offsets = {code: trim.offset_of(found, f"code_{code}") for code in PROBE_CODES}
     figures = trim_figures(offsets)
 
     found = ngspice.values(ngspice.run(noise_deck(header, netlist, vdd, temp), folder, "comparator_noise"))

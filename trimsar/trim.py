@@ -1,9 +1,10 @@
+import math
 import numbers
 import os
 import re
 from pathlib import Path
 
-from trimsar import ngspice
+from trimsar import array_load, ngspice
 
 BITS = 5
 CODES = 1 << BITS
@@ -18,6 +19,11 @@ STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 EDGE = 1e-9                       # rise and fall of the clock into the strobe buffer
 NUDGE = 0.1e-9                    # edge change between attempts of one deck
 ATTEMPTS = 3
+SETTLE = 20e-9                    # decision read this long before the strobe falls
+RESOLUTION = 0.05e-3              # offset search
+SPAN = 40e-3                      # widest offset search, +-
+STEP_ESTIMATE = 1.22e-3           # trim step at tt, 27 C; it only centres a search
+RESET = 0.5e-6                    # rest before the strobe of a one-decision transient
 
 
 def search(decide, rising=True, bits=BITS):
@@ -74,16 +80,19 @@ def buffer_cell(netlist_text):
     return found.group(0)
 
 
-def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE, sensed=False):
+def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE, sensed=False, delay=HALF):
     """Comparator bench circuit: the comparator, its strobe and trim buffers, sources and the DAC array.
 
     inputs is a pair of source lines' values for the positive and negative side (a DC level or a
     PWL). The comparator is the first instance of the deck, so it takes the first mismatch draws
     and keeps the same sample in every deck written here. The netlist must hold the sar_dac array,
-    which loads the inputs at mid-scale as it does in a conversion. With sensed=True a zero-volt source
-    (vsense_p, vsense_n) sits between each top plate and its comparator pin."""
+    whose bottom plates sit at mid-scale, as in a conversion. It is reduced to capacitors from each
+    top plate to the rails (array_load.held), which draw no mismatch.
+    With sensed=True a zero-volt source (vsense_p, vsense_n) sits between each top plate and its
+    comparator pin. The strobe first rises after delay, and then every PERIOD."""
     header, netlist = Path(header), Path(netlist)
     text = netlist.read_text()
+    load = array_load.held(text, MID_SCALE)
     positive, negative = inputs
     trims = bits_of(code)
     lines = [
@@ -101,13 +110,13 @@ def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE, sensed=Fal
     lines += [
         f'.include "{netlist.resolve()}"',
         buffer_cell(text),
-        "",
+        load,
         "* DEVICE UNDER TEST",
         "xdut inp inn strobe trim4 trim3 trim2 trim1 trim0 decision vdd 0 comparator",
         "",
         "* SUPPLY AND STROBE",
         f"vdd vdd 0 {vdd:g}",
-        f"vclock clock 0 pulse(0 {vdd:g} {HALF:g} {edge:.4g} {edge:.4g} {HALF - edge:.6g} {PERIOD:g})",
+        f"vclock clock 0 pulse(0 {vdd:g} {delay:g} {edge:.4g} {edge:.4g} {HALF - edge:.6g} {PERIOD:g})",
         "xstrobe strobe clock vdd 0 sg13g2_buf_1",
         "",
         "* TRIM PINS",
@@ -116,6 +125,9 @@ def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE, sensed=Fal
         lines += [f"vtrim{bit} trim{bit}_in 0 {value * vdd:g}",
                   f"xtrim{bit} trim{bit} trim{bit}_in vdd 0 sg13g2_buf_1"]
     lines += [
+        "",
+        "* LOGIC INPUT ON THE DECISION",
+        "xload load decision vdd 0 sg13g2_buf_1",
         "",
         "* INPUTS FROM THE DAC TOP PLATES",
     ]
@@ -127,14 +139,11 @@ def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE, sensed=Fal
         f"rinn source_n {plates[1]} {SOURCE_OHMS:g}",
         "",
         "* DAC ARRAY AT MID-SCALE",
-        f"xarray {plates[0]} {plates[1]} {' '.join(MID_SCALE)} vdd 0 sar_dac",
+        f"xarray {plates[0]} {plates[1]} vdd 0 {array_load.HELD}",
     ]
     if sensed:
         lines += [f"vsense_p {plates[0]} inp 0", f"vsense_n {plates[1]} inn 0"]
     lines += [
-        "",
-        "* LOGIC INPUT ON THE DECISION",
-        "xload load decision vdd 0 sg13g2_buf_1",
         "",
         "* The operating point otherwise leaves the SR latch balanced between its states.",
         ".nodeset v(decision)=0",
@@ -153,36 +162,117 @@ def run_nudged(build, folder, name):
     return ngspice.run_nudged(build, [EDGE + attempt * NUDGE for attempt in range(ATTEMPTS)], folder, name)
 
 
-def decide_deck(header, netlist, vdd, code, temp=TRIM_TEMP, edge=EDGE):
-    """Deck for one search step: inputs shorted at VDD/2, one clock, decision read at the strobe fall."""
+def decision_stop(delay=RESET):
+    """End of a one-decision transient: the decision is read just before the strobe falls."""
+    return delay + HALF - SETTLE
+
+
+def search_control(vdd, stop=None):
+    """Control lines of the 5-step trim search from code 0, inputs as they stand, each trial one
+    decision from rest. Each trial raises its bit, and a decision of 1 clears it again, as search
+    does with rising=True; code_of reads the printed decisions."""
+    stop = decision_stop() if stop is None else stop
+    lines = []
+    for bit in reversed(range(BITS)):
+        lines += [f"alter vtrim{bit} dc = {vdd:g}",
+                  f"tran 200n {stop:g}",
+                  "let volts = v(decision)[length(v(decision)) - 1]",
+                  f"echo trial_{bit}_volts = $&volts",
+                  f"if volts > {vdd / 2:g}",
+                  f"  alter vtrim{bit} dc = 0",
+                  "end"]
+    return lines
+
+
+def search_deck(header, netlist, vdd, temp=TRIM_TEMP, edge=EDGE):
+    """The trim search in one deck, inputs shorted at VDD/2."""
     middle = f"{vdd / 2:g}"
-    control = [
-        ".control",
-        "set num_threads=1",
-        f"tran 200n {PERIOD - 20e-9:g}",
-        "let last = length(v(decision)) - 1",
-        "let volts = v(decision)[last]",
-        "echo decision_volts = $&volts",
-        ".endc",
-        ".end",
-    ]
-    return circuit(header, netlist, vdd, code, (middle, middle), temp, edge) + "\n".join(control) + "\n"
+    control = [".control", "set num_threads=1", "save decision", *search_control(vdd), ".endc", ".end", ""]
+    return circuit(header, netlist, vdd, 0, (middle, middle), temp, edge, delay=RESET) + "\n".join(control)
+
+
+def code_of(found, vdd):
+    """Trim code from the trial decisions of search_deck."""
+    order = iter(reversed(range(BITS)))
+
+    def decide(code):
+        bit = next(order)
+        if code & ((2 << bit) - 1) != 1 << bit:
+            raise ValueError(f"trial code {code} does not try bit {bit}")
+        volts, = ngspice.need(found, f"trial_{bit}_volts")
+        return level(volts, vdd)
+
+    return search(decide, rising=True)
 
 
 def find_code(header, netlist, folder, vdd, temp=TRIM_TEMP):
     """Trim code of the transistor comparator by the 5-step search, simulated at 27 C.
 
     The deck overrides the temperature of the header, so the code is the one a tester finds at 27 C
-    whatever the corner. The netlist may hold other cells too."""
-    folder = Path(folder)
+    whatever the corner. The netlist may hold other cells too. The reduced array is first checked
+    against the netlist's own at the header's corner, and the search stops if they part."""
+    array_load.check(header, netlist, folder, vdd, MID_SCALE)
+    output = run_nudged(lambda edge: search_deck(header, netlist, vdd, temp, edge), Path(folder), "trim_search")
+    return code_of(ngspice.values(output), vdd)
 
-    def decide(code):
-        output = run_nudged(lambda edge: decide_deck(header, netlist, vdd, code, temp, edge),
-                            folder, f"trim_code_{code:02d}")
-        volts, = ngspice.need(ngspice.values(output), "decision_volts")
-        return level(volts, vdd)
 
-    return search(decide, rising=True)
+def halving(span, centre, vdd, stop):
+    """Control lines of one bisection over centre +- span, which leave low, high and their flags."""
+    steps = math.ceil(math.log2(2 * span / RESOLUTION))
+    middle = vdd / 2
+    return [
+        f"let low = {centre} - {span:g}",
+        f"let high = {centre} + {span:g}",
+        "let low_moved = 0",
+        "let high_moved = 0",
+        "let step = 0",
+        f"while step < {steps}",
+        "  let mid = (low + high) / 2",
+        f"  alter vinp dc = {middle:g} + mid / 2",
+        f"  alter vinn dc = {middle:g} - mid / 2",
+        f"  tran 200n {stop:g}",
+        "  let volts = v(decision)[length(v(decision)) - 1]",
+        f"  if volts > {0.8 * vdd:g}",
+        "    let high = mid",
+        "    let high_moved = 1",
+        "  else",
+        f"    if volts < {0.2 * vdd:g}",
+        "      let low = mid",
+        "      let low_moved = 1",
+        "    else",
+        "      let unsettled = unsettled + 1",
+        "      let low = mid",
+        "    end",
+        "  end",
+        "  let step = step + 1",
+        "end",
+    ]
+
+
+def bisection(name, vdd, span=SPAN, centre="0", stop=None):
+    """Control lines that search the differential input for the decision's flip within centre +- span,
+    and again over +-SPAN when the flip lies outside that window.
+
+    centre is a number or an expression of earlier offsets, which each search leaves in the
+    variable {name}_offset ($name_offset in the expression). Vectors can't carry it, because each
+    transient opens a new plot and ngspice rejects an expression of vectors from two plots. The last
+    bracket is printed for offset_of. Each decision is one transient from rest that ends at stop."""
+    stop = decision_stop() if stop is None else stop
+    lines = ["let unsettled = 0", *halving(span, centre, vdd, stop)]
+    if span != SPAN or centre != "0":
+        lines += ["if low_moved + high_moved < 2",
+                  *("  " + line for line in halving(SPAN, "0", vdd, stop)),
+                  "end"]
+    lines += [f"let {name}_offset = (low + high) / 2", f"set {name}_offset = $&{name}_offset"]
+    lines += [f"echo {name}_{word} = $&{word}" for word in ("low", "high", "low_moved", "high_moved", "unsettled")]
+    return lines
+
+
+def offset_of(found, name):
+    """Offset in volts from the printed bracket of bisection(name)."""
+    low, high, low_moved, high_moved, unsettled = ngspice.need(
+        found, *(f"{name}_{word}" for word in ("low", "high", "low_moved", "high_moved", "unsettled")))
+    return bracketed_offset(low, high, low_moved, high_moved, unsettled, RESOLUTION)
 
 
 def bracketed_offset(low, high, low_moved, high_moved, unsettled, resolution):
