@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from trimsar import comparator_parameters, model, ngspice, trim  # noqa: E402
+from trimsar import array_load, comparator_parameters, model, ngspice, trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TESTER = ROOT / "tb" / "trim_tester.sv"
@@ -75,14 +75,17 @@ def run_model(folder, parameters, vdd):
 def transistor_deck(header, netlist, vdd):
     """The comparator bench's circuit with the tester and control logic driving it through d_cosim.
 
-    Mismatch is drawn in instance order, so the comparator, its strobe and trim buffers, the array
-    and the decision buffer come in the order of trim.circuit and take the same draws. Only the
-    buffers of the DAC lines, which the bench ties to the rails, come after them."""
+    Mismatch is drawn in instance order, so every instance comes in the order of trim.circuit and
+    takes the same draws. The array is held at the preset, as in the comparator bench, and the
+    logic's DAC lines drive nothing. The tester reads only MSB decisions, which the logic strobes
+    1.5 clocks after the preset, and by then the 10 kOhm sources have settled the plates from every
+    earlier bit step, so an array that followed the lines would show the comparator the same load."""
     header, netlist = Path(header), Path(netlist)
+    text = netlist.read_text()
     period = trim.PERIOD
     stop = STOP_CLOCKS * period
     outputs = ["strobe_d", *(f"{name}_d" for name in DAC_P + DAC_N), *(f"{name}_d" for name in TRIMS), "done_d"]
-    driven = ["strobe", *DAC_P, *DAC_N, *TRIMS]
+    driven = ["strobe", *TRIMS]
     lines = [
         "* trim tester through d_cosim on the transistor comparator",
         f'.include "{header.resolve()}"',
@@ -92,8 +95,8 @@ def transistor_deck(header, netlist, vdd):
         "* The Icarus shim reports a time reversal after a rejected step under KLU.",
         ".options sparse",
         f'.include "{netlist.resolve()}"',
-        trim.buffer_cell(netlist.read_text()),
-        "",
+        trim.buffer_cell(text),
+        array_load.held(text, trim.MID_SCALE),
         "* DEVICE UNDER TEST",
         "xdut inp inn strobe trim4 trim3 trim2 trim1 trim0 decision vdd 0 comparator",
         "",
@@ -104,20 +107,17 @@ def transistor_deck(header, netlist, vdd):
         "* TRIM PINS",
         *(f"x{name} {name} {name}_a vdd 0 sg13g2_buf_1" for name in TRIMS),
         "",
+        "* LOGIC INPUT ON THE DECISION",
+        "xload load decision vdd 0 sg13g2_buf_1",
+        "",
         "* INPUTS SHORTED AT MID-SUPPLY",
         f"vinp source_p 0 {vdd / 2:g}",
         f"vinn source_n 0 {vdd / 2:g}",
         f"rinp source_p inp {trim.SOURCE_OHMS:g}",
         f"rinn source_n inn {trim.SOURCE_OHMS:g}",
         "",
-        "* DAC ARRAY",
-        f"xarray inp inn {' '.join(DAC_P)} {' '.join(DAC_N)} vdd 0 sar_dac",
-        "",
-        "* LOGIC INPUT ON THE DECISION",
-        "xload load decision vdd 0 sg13g2_buf_1",
-        "",
-        "* DAC LINES",
-        *(f"xbuf_{name} {name} {name}_a vdd 0 sg13g2_buf_1" for name in DAC_P + DAC_N),
+        "* DAC ARRAY AT THE PRESET",
+        f"xarray inp inn vdd 0 {array_load.HELD}",
         "",
         "* CLOCK AND TESTER RESET",
         f"vclock clock_source 0 pulse(0 {vdd:g} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {period / 2 - CLOCK_EDGE:.6g} {period:g})",
@@ -133,7 +133,7 @@ def transistor_deck(header, netlist, vdd):
         f".model to_logic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1n fall_delay=1n",
         f"atester [clock_d reset_d decision_d] [{' '.join(outputs)}] tester",
         '.model tester d_cosim simulation="ivlng" sim_args=["trim_tester.vvp"]',
-        f"aout [{' '.join(outputs[:-1])}] [{' '.join(name + '_a' for name in driven)}] from_logic",
+        f"aout [{' '.join(f'{name}_d' for name in driven)}] [{' '.join(f'{name}_a' for name in driven)}] from_logic",
         f".model from_logic dac_bridge out_low=0 out_high={vdd:g} t_rise={trim.EDGE:g} t_fall={trim.EDGE:g}",
         "adone [done_d] [done] done_out",
         f".model done_out dac_bridge out_low=0 out_high={vdd:g} t_rise={trim.EDGE:g} t_fall={trim.EDGE:g}",

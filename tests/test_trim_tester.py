@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim_tester  # noqa: E402
+from tests.cases.array_netlist import array_netlist  # noqa: E402
 from trimsar import ngspice, trim  # noqa: E402
 
 VDD = 1.2
@@ -119,11 +120,16 @@ def test_distance_of_a_non_code_fails(bad):
 
 # MISMATCH ORDER
 def instances(deck):
-    """(name, subcircuit) of each subcircuit instance in deck order."""
+    """(name, subcircuit) of each top-level subcircuit instance in deck order."""
     found = []
+    inside = False
     for line in deck.splitlines():
         words = line.split()
-        if words and words[0].lower().startswith("x"):
+        if words and words[0].lower() == ".subckt":
+            inside = True
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif words and words[0].lower().startswith("x") and not inside:
             found.append((words[0].lower(), words[-1].lower()))
     return found
 
@@ -132,10 +138,9 @@ def test_deck_draws_mismatch_in_the_bench_order(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
-    netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
+    netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n" + array_netlist())
     bench = instances(trim.circuit(header, netlist, VDD, 16, ("0.6", "0.6")))
     tester = instances(trim_tester.transistor_deck(header, netlist, VDD))
     assert bench[0] == ("xdut", "comparator")
-    assert tester[:len(bench)] == bench
-    assert all(cell == "sg13g2_buf_1" for _, cell in tester[len(bench):])
-    assert len(tester) == len(bench) + 20
+    assert tester == bench
+    assert ("xarray", "sar_dac_held") in tester
