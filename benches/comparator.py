@@ -11,7 +11,7 @@ SETTLE = trim.SETTLE
 LEAK_LEVELS = [0.0, 0.25, 0.5, 0.75, 1.0]               # inp as a fraction of VDD, inn mirrored
 LEAK_SPLIT = 10e-3                                      # at mid-scale, so every clock decides alike
 LEAK_CLOCKS = 1
-LEAK_RELTOL = 1e-5                                      # tighter than the header's 1e-4, see leak_deck
+LEAK_METHOD = "trap"                                    # in place of the header's Gear, see leak_deck
 TRIMMED_SPAN = 3e-3                                     # first window of the trimmed search, +-
 UNTRIMMED_SPAN = 1.5e-3                                 # about the offset that the trim code predicts
 
@@ -73,12 +73,14 @@ def leak_deck(header, netlist, vdd, code, edge=trim.EDGE):
 
     The kickback of every strobe edge returns within a clock, so the mean over whole clocks leaves
     only the DC load on the top plates. The first clock is left out while the latch finds its state.
-    At the header's reltol of 1e-4 Gear integration loses enough of the kickback charge to read as
-    about 25 pA with either sign on a thick-oxide pair, which has no gate current at all; at 1e-5 that
-    error falls to a few pA."""
+    The mean sums the current over trapezoids, which under Gear integration leave part of the
+    kickback charge unbalanced: about 25 pA of either sign at reltol 1e-4 and 3 pA at 1e-5 on a
+    thick-oxide pair, which has no gate current at all. Trapezoidal integration balances that sum
+    by construction, so the deck takes it at the header's reltol, where it reads a leak planted on
+    the comparator pin within 0.7 pA, about the floor that Gear reaches only at 1e-6."""
     pairs = leak_levels(vdd)
     start, stop = trim.PERIOD, (1 + LEAK_CLOCKS) * trim.PERIOD
-    control = [".control", "set num_threads=1", f"option reltol={LEAK_RELTOL:g}",
+    control = [".control", "set num_threads=1", f"option method={LEAK_METHOD}",
                "save vsense_p#branch vsense_n#branch"]
     for index, (positive, negative) in enumerate(pairs):
         control += [f"alter vinp dc = {positive:.6g}",

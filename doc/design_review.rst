@@ -138,9 +138,12 @@ corner.
        6.45 pF, which follows neither the drawn array nor its capacitor corners.
      - minor
      - The comparator benches, the converter's trim search and the noise deck load the inputs
-       with the ``sar_dac`` cell of the netlist they simulate, at mid-scale.
-     - ``comparator``, ``comparator_noise`` and ``converter`` on the extracted array; a unit test
-       of the comparator bench circuit.
+       with the ``sar_dac`` cell of the netlist they simulate, at mid-scale. The comparator decks
+       reduce it to one cap_cmim from each top plate to each rail, with the area and perimeter of
+       the units whose bottom plates sit there, and the extracted wiring to that rail.
+     - ``comparator``, ``comparator_noise`` and ``converter`` on the extracted array; every trim
+       search first compares the reduced array with the full one and stops beyond 0.1% on either
+       top plate; unit tests of the reduction and of the comparator bench circuit.
    * - 17
      - The top-plate parasitic sets the gain about 1.5% high, so the codes clip near +-0.984 VDD
        and an input within 1.5% of full scale gives code 1023 (converter, tt, schematic, inputs

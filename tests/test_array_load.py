@@ -54,20 +54,6 @@ def test_area_beyond_a_square_fails():
         array_load.rectangle(5e-12, UNIT_PERIMETER)
 
 
-# MERGED BIT BY BIT
-def test_merged_keeps_each_bit_and_every_other_line():
-    text = array_load.merged(SMALL)
-    units, _ = capacitors(text)
-    assert units[("top_p", "bottom_p1")] == pytest.approx((2 * UNIT_AREA, 2 * UNIT_PERIMETER))
-    assert units[("top_p", "bottom_p0")] == pytest.approx((UNIT_AREA, UNIT_PERIMETER))
-    assert len(units) == 6
-    assert text.startswith(".subckt sar_dac_merged top_p top_n dac_p1 dac_p0 dac_n1 dac_n0 vdd vss")
-    for line in SMALL.splitlines():
-        if re.match(r"X1\d|X2\d|Cw", line):
-            assert line in text
-    assert "mm_ok=0" in text and "vss vss cap_cmim" not in text
-
-
 # HELD AT THE CODES
 def test_held_puts_each_unit_on_its_bottom_plate_rail():
     units, wiring = capacitors(array_load.held(SMALL, CODES))
@@ -125,35 +111,33 @@ def test_unexpected_array_fails(edit):
 
 def test_array_without_units_fails():
     text = re.sub(r"(?m)^X\d+ .*cap_cmim.*\n", "", SMALL)
-    for reduce in (lambda: array_load.merged(text), lambda: array_load.held(text, CODES)):
-        with pytest.raises(ValueError):
-            reduce()
+    with pytest.raises(ValueError):
+        array_load.held(text, CODES)
 
 
 # CAPACITANCE CHECK
-def readings(full, held, merged):
-    return {f"{array}_{side}_ff": value for array, value in (("full", full), ("held", held), ("merged", merged))
-            for side in "pn"}
+def readings(full, held):
+    return {f"{array}_{side}_ff": value for array, value in (("full", full), ("held", held)) for side in "pn"}
 
 
 def test_mismatch_known_answer():
-    assert array_load.mismatch(readings(7000.0, 7007.0, 7000.0)) == pytest.approx(1e-3)
+    assert array_load.mismatch(readings(7000.0, 7007.0)) == pytest.approx(1e-3)
 
 
 @pytest.mark.parametrize("values", [(7000.0, 6993.0), (6993.0, 7000.0)])
 def test_mismatch_takes_the_worse_side(values):
-    found = readings(7000.0, 7000.0, 7000.0)
-    found["held_p_ff"], found["merged_n_ff"] = values
+    found = readings(7000.0, 7000.0)
+    found["held_p_ff"], found["held_n_ff"] = values
     assert array_load.mismatch(found) == pytest.approx(1e-3)
 
 
 def test_mismatch_missing_or_negative_reading_fails():
-    found = readings(7000.0, 7000.0, 7000.0)
-    del found["merged_n_ff"]
+    found = readings(7000.0, 7000.0)
+    del found["held_n_ff"]
     with pytest.raises(ngspice.SimulationError):
         array_load.mismatch(found)
     with pytest.raises(ngspice.SimulationError):
-        array_load.mismatch(readings(-7000.0, -7000.0, -7000.0))
+        array_load.mismatch(readings(-7000.0, -7000.0))
 
 
 @pytest.fixture

@@ -227,7 +227,7 @@ def test_comparator_is_the_first_instance(bench_files):
     instances = re.findall(r"(?im)^x\S*\s.*$", top_level)
     assert instances[0].split()[-1] == "comparator"
     assert deck.count(".subckt sg13g2_buf_1") == 0
-    assert "vtrim4 trim4_in 0 1.2" in deck and "vtrim0 trim0_in 0 0" in deck
+    assert "vtrim4 trim4 0 1.2" in deck and "vtrim0 trim0 0 0" in deck
 
 
 @pytest.mark.parametrize("sensed, plates", [(False, "inp inn"), (True, "plate_p plate_n")])

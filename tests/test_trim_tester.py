@@ -141,6 +141,5 @@ def test_deck_draws_mismatch_in_the_bench_order(tmp_path):
     netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n" + array_netlist())
     bench = instances(trim.circuit(header, netlist, VDD, 16, ("0.6", "0.6")))
     tester = instances(trim_tester.transistor_deck(header, netlist, VDD))
-    assert bench[0] == ("xdut", "comparator")
-    assert tester == bench
-    assert ("xarray", "sar_dac_held") in tester
+    assert tester == bench == [("xdut", "comparator"), ("xstrobe", "sg13g2_buf_1"), ("xload", "sg13g2_buf_1"),
+                               ("xarray", "sar_dac_held")]

@@ -7,7 +7,6 @@ from trimsar import ngspice
 
 ARRAY = "sar_dac"
 HELD = "sar_dac_held"             # bottom plates on the rails that the bench's codes give them
-MERGED = "sar_dac_merged"         # units merged bit by bit, drivers kept
 TOLERANCE = 1e-3                  # relative, on each top plate
 PROBE_HZ = 10e3
 TOPS = ("top_p", "top_n")
@@ -121,52 +120,7 @@ def rectangle(area, perimeter):
     return half + root, half - root
 
 
-def merged_units(groups):
-    """cap_cmim lines, one for each (plus, minus): [area, perimeter, units] of the groups.
-
-    The merged capacitors draw no mismatch (mm_ok=0): the load's own mismatch moves no comparator
-    figure, and one draw for a whole bit would not be the array's."""
-    lines = []
-    for index, ((plus, minus), (area, perimeter, units)) in enumerate(sorted(groups.items())):
-        width, length = rectangle(area, perimeter)
-        lines += [f"* {units} unit{'s' if units != 1 else ''}",
-                  f"xunits{index} {plus} {minus} cap_cmim w={width:.9g} l={length:.9g} mm_ok=0"]
-    return lines
-
-
-def add_unit(groups, key, width, length):
-    group = groups[key]
-    group[0] += width * length
-    group[1] += 2 * (width + length)
-    group[2] += 1
-
-
-# REDUCTIONS
-def merged(netlist_text):
-    """The sar_dac array with the units between each pair of nets merged into one cap_cmim.
-
-    Each merged capacitor has the summed area and perimeter of its units, so the kit's area and
-    edge terms give the same capacitance at every cap corner. The drivers and the extracted wiring
-    are kept line for line, and units with both plates on one net are left out."""
-    ports, body = definition(netlist_text)
-    groups = defaultdict(lambda: [0.0, 0.0, 0])
-    kept = []
-    for line in body:
-        found = element(line)
-        if found is None or not is_unit(found[2]):
-            kept.append(line)
-            continue
-        instance, nets, _, settings = found
-        if len(nets) != 2:
-            raise ValueError(f"{instance}: a cap_cmim unit has two nets")
-        width, length = unit_size(instance, settings)
-        if nets[0] != nets[1]:
-            add_unit(groups, tuple(nets), width, length)
-    if not groups:
-        raise ValueError(f"{ARRAY} holds no cap_cmim units")
-    return "\n".join([f".subckt {MERGED} {' '.join(ports)}", *merged_units(groups), *kept, f".ends {MERGED}"]) + "\n"
-
-
+# REDUCTION
 def levels(ports, leaves, codes):
     """Logic level of every net that the codes, the supplies and the conducting devices decide.
 
@@ -205,11 +159,15 @@ def levels(ports, leaves, codes):
 def held(netlist_text, codes):
     """The sar_dac array as capacitors from each top plate to the rail that its bottom plates sit on.
 
-    codes are the bench's levels on the array's inputs, which hold every bottom plate. Units are
-    merged by top plate and rail (see merged), each top plate's extracted wiring to the rails is
-    summed into one capacitor, the wiring between the top plates is kept, and the drivers, which
-    carry no signal here, are left out. Every net that the wiring or a unit joins to a top plate
-    must sit on a rail."""
+    codes are the bench's levels on the array's inputs, which hold every bottom plate. The units
+    between a top plate and a rail merge into one cap_cmim with their summed area and perimeter, so
+    the kit's area and edge terms give the same capacitance at every cap corner. Each top plate's
+    extracted wiring to a rail is summed into one capacitor, the wiring between the top plates is
+    kept, and the drivers, which carry no signal here, are left out. Every net that the wiring or a
+    unit joins to a top plate must sit on a rail.
+
+    The merged capacitors draw no mismatch (mm_ok=0): the load's own mismatch moves no comparator
+    figure, and one draw for a whole group would not be the array's."""
     ports, leaves = flattened(netlist_text)
     missing = [net for net in TOPS + SUPPLIES if net not in ports]
     if missing:
@@ -235,14 +193,23 @@ def held(netlist_text, codes):
         if ends[0] == ends[1]:
             continue
         if is_unit(cell):
-            add_unit(groups, ends, *unit_size(instance, settings))
+            width, length = unit_size(instance, settings)
+            group = groups[ends]
+            group[0] += width * length
+            group[1] += 2 * (width + length)
+            group[2] += 1
         elif set(settings) != {"c"}:
             raise ValueError(f"{instance}: a wiring capacitor takes its value alone")
         else:
             wiring[cell][tuple(sorted(ends))] += spice_number(settings["c"])
     if not groups:
         raise ValueError(f"{ARRAY} holds no cap_cmim units on its top plates")
-    lines = [f".subckt {HELD} {' '.join(TOPS + SUPPLIES)}", *merged_units(groups), "* wiring"]
+    lines = [f".subckt {HELD} {' '.join(TOPS + SUPPLIES)}"]
+    for index, ((plus, minus), (area, perimeter, units)) in enumerate(sorted(groups.items())):
+        width, length = rectangle(area, perimeter)
+        lines += [f"* {units} unit{'s' if units != 1 else ''}",
+                  f"xunits{index} {plus} {minus} cap_cmim w={width:.9g} l={length:.9g} mm_ok=0"]
+    lines.append("* wiring")
     for index, ((one, other), farads) in enumerate(sorted(wiring[None].items())):
         lines.append(f"cwiring{index} {one} {other} {farads:.9g}")
     for index, ((one, other), farads) in enumerate(sorted(wiring["cparasitic"].items())):
@@ -253,21 +220,19 @@ def held(netlist_text, codes):
 
 # CAPACITANCE CHECK
 def check_deck(header, netlist, vdd, codes):
-    """Capacitance of each top plate of the netlist's array and of both reductions, at PROBE_HZ.
+    """Capacitance of each top plate of the netlist's array and of its reduction, at PROBE_HZ.
 
-    Every array takes the bottom-plate codes, and its top plates are driven from VDD/2, one side at
-    a time while the other is held there."""
+    The array takes the bottom-plate codes, and the top plates of both are driven from VDD/2, one
+    side at a time while the other is held there."""
     header, netlist = Path(header), Path(netlist)
     text = netlist.read_text()
     middle = f"{vdd / 2:g}"
-    lines = ["* sar_dac against its reductions",
+    lines = ["* sar_dac against its reduction",
              f'.include "{header.resolve()}"',
              f'.include "{netlist.resolve()}"',
              held(text, codes),
-             merged(text),
              f"vdd vdd 0 {vdd:g}"]
-    arrays = {"full": f"{' '.join(codes)} vdd 0 {ARRAY}", "held": f"vdd 0 {HELD}",
-              "merged": f"{' '.join(codes)} vdd 0 {MERGED}"}
+    arrays = {"full": f"{' '.join(codes)} vdd 0 {ARRAY}", "held": f"vdd 0 {HELD}"}
     for array, tail in arrays.items():
         lines += [f"v{array}_p {array}_p 0 dc {middle} ac 1",
                   f"v{array}_n {array}_n 0 dc {middle} ac 0",
@@ -285,24 +250,21 @@ def check_deck(header, netlist, vdd, codes):
 
 
 def mismatch(found):
-    """Worst relative difference of either reduction from the full array, over both top plates."""
+    """Worst relative difference of the reduction from the full array, over both top plates."""
     worst = 0.0
     for side in "pn":
-        full, = ngspice.need(found, f"full_{side}_ff")
-        for reduced in ("held", "merged"):
-            value, = ngspice.need(found, f"{reduced}_{side}_ff")
-            if not (full > 0 and value > 0):
-                raise ngspice.SimulationError(f"top plate {side} reads {full:g} fF in the array and "
-                                              f"{value:g} fF {reduced}")
-            worst = max(worst, abs(value - full) / full)
+        full, reduced = ngspice.need(found, f"full_{side}_ff", f"held_{side}_ff")
+        if not (full > 0 and reduced > 0):
+            raise ngspice.SimulationError(f"top plate {side} reads {full:g} fF in the array and {reduced:g} fF held")
+        worst = max(worst, abs(reduced - full) / full)
     return worst
 
 
 def check(header, netlist, folder, vdd, codes):
-    """Relative capacitance error of the reductions; SimulationError beyond TOLERANCE."""
+    """Relative capacitance error of the reduction; SimulationError beyond TOLERANCE."""
     found = ngspice.values(ngspice.run(check_deck(header, netlist, vdd, codes), folder, "array_load"))
     error = mismatch(found)
     if error > TOLERANCE:
-        raise ngspice.SimulationError(f"a reduced array is {error * 100:.3f}% off the extracted array's "
+        raise ngspice.SimulationError(f"the held array is {error * 100:.3f}% off the extracted array's "
                                       f"top-plate capacitance, against {TOLERANCE * 100:g}%")
     return error

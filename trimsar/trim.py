@@ -81,7 +81,7 @@ def buffer_cell(netlist_text):
 
 
 def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE, sensed=False, delay=HALF):
-    """Comparator bench circuit: the comparator, its strobe and trim buffers, sources and the DAC array.
+    """Comparator bench circuit: the comparator, its strobe buffer, sources and the DAC array.
 
     inputs is a pair of source lines' values for the positive and negative side (a DC level or a
     PWL). The comparator is the first instance of the deck, so it takes the first mismatch draws
@@ -120,10 +120,11 @@ def circuit(header, netlist, vdd, code, inputs, temp=None, edge=EDGE, sensed=Fal
         "xstrobe strobe clock vdd 0 sg13g2_buf_1",
         "",
         "* TRIM PINS",
+        "* Static pins sit on the rails, as in the converter bench. A trial changes them before its",
+        "* own operating point, so they carry no edge, and kit buffers on them cost a fifth of every",
+        "* transient.",
     ]
-    for bit, value in zip(reversed(range(BITS)), trims):
-        lines += [f"vtrim{bit} trim{bit}_in 0 {value * vdd:g}",
-                  f"xtrim{bit} trim{bit} trim{bit}_in vdd 0 sg13g2_buf_1"]
+    lines += [f"vtrim{bit} trim{bit} 0 {value * vdd:g}" for bit, value in zip(reversed(range(BITS)), trims)]
     lines += [
         "",
         "* LOGIC INPUT ON THE DECISION",
