@@ -97,15 +97,18 @@ def main():
     header, netlist = ngspice.signoff_inputs()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    untrimmed = float(os.environ["SIGNOFF_TEMP"]) == trim.TRIM_TEMP    # the only row of it is at 27 C
+    at_trim_temp = float(os.environ["SIGNOFF_TEMP"]) == trim.TRIM_TEMP
 
-    code = trim.find_code(header, netlist, folder, vdd)
+    # The untrimmed offset has its one row at 27 C. The array load is checked there too, since the
+    # runs of a sample at -40 and 85 C hold the same capacitors, and the cap_cmim's 3.6 ppm/K moves
+    # the full and the reduced array alike.
+    code = trim.find_code(header, netlist, folder, vdd, check=at_trim_temp)
 
-    found = ngspice.values(trim.run_nudged(lambda edge: offset_deck(header, netlist, vdd, code, untrimmed, edge),
+    found = ngspice.values(trim.run_nudged(lambda edge: offset_deck(header, netlist, vdd, code, at_trim_temp, edge),
                                            folder, "offset"))
     trimmed = trim.offset_of(found, "trimmed")
     offsets = [("trimmed", trimmed)]
-    if untrimmed:
+    if at_trim_temp:
         offsets.append(("untrimmed", trim.offset_of(found, "untrimmed")))
 
     found = ngspice.values(trim.run_nudged(lambda edge: hold_deck(header, netlist, vdd, code, trimmed, edge),

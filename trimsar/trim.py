@@ -206,13 +206,14 @@ def code_of(found, vdd):
     return search(decide, rising=True)
 
 
-def find_code(header, netlist, folder, vdd, temp=TRIM_TEMP):
+def find_code(header, netlist, folder, vdd, temp=TRIM_TEMP, check=True):
     """Trim code of the transistor comparator by the 5-step search, simulated at 27 C.
 
     The deck overrides the temperature of the header, so the code is the one a tester finds at 27 C
-    whatever the corner. The netlist may hold other cells too. The reduced array is first checked
-    against the netlist's own at the header's corner, and the search stops if they part."""
-    array_load.check(header, netlist, folder, vdd, MID_SCALE)
+    whatever the corner. The netlist may hold other cells too. With check, the reduced array is
+    first compared with the netlist's own at the header's corner, and the search stops if they part."""
+    if check:
+        array_load.check(header, netlist, folder, vdd, MID_SCALE)
     output = run_nudged(lambda edge: search_deck(header, netlist, vdd, temp, edge), Path(folder), "trim_search")
     return code_of(ngspice.values(output), vdd)
 
