@@ -74,10 +74,10 @@ def leak_deck(header, netlist, vdd, code, edge=trim.EDGE):
     The kickback of every strobe edge returns within a clock, so the mean over whole clocks leaves
     only the DC load on the top plates. The first clock is left out while the latch finds its state.
     The mean sums the current over trapezoids, which under Gear integration leave part of the
-    kickback charge unbalanced: about 25 pA of either sign at reltol 1e-4 and 3 pA at 1e-5 on a
+    kickback charge unbalanced: about 25 pA of either sign at reltol 1e-4 and 3 to 7 pA at 1e-5 on a
     thick-oxide pair, which has no gate current at all. Trapezoidal integration balances that sum
     by construction, so the deck takes it at the header's reltol, where it reads a leak planted on
-    the comparator pin within 0.7 pA, about the floor that Gear reaches only at 1e-6."""
+    the comparator pin within 0.75 pA, about the floor that Gear reaches only at 1e-6."""
     pairs = leak_levels(vdd)
     start, stop = trim.PERIOD, (1 + LEAK_CLOCKS) * trim.PERIOD
     control = [".control", "set num_threads=1", f"option method={LEAK_METHOD}",

@@ -77,10 +77,10 @@ def transistor_deck(header, netlist, vdd):
 
     Mismatch is drawn in instance order, so every instance comes in the order of trim.circuit and
     takes the same draws. The array is held at the preset, as in the comparator bench, and the
-    logic's DAC lines drive nothing. The tester reads only MSB decisions, which come 2.5 clocks after the
-    preset, and by then the 10 kOhm sources (70 ns with the array) have settled the plates from
-    every earlier bit step, so an array that followed the lines would show the comparator the same
-    load and inputs."""
+    logic's DAC lines drive nothing. The tester reads only MSB decisions, which come 2.5 clocks
+    after the preset, and by then the 10 kOhm sources (70 ns with the array) have settled the
+    plates from every earlier bit step, so an array that followed the lines would show the
+    comparator the same load and inputs."""
     header, netlist = Path(header), Path(netlist)
     text = netlist.read_text()
     period = trim.PERIOD
@@ -130,8 +130,8 @@ def transistor_deck(header, netlist, vdd):
         f".model to_logic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1n fall_delay=1n",
         f"atester [clock_d reset_d decision_d] [{' '.join(outputs)}] tester",
         '.model tester d_cosim simulation="ivlng" sim_args=["trim_tester.vvp"]',
-        "* The trim pins sit on the bridge without a kit buffer, like the static pins of the comparator",
-        "* bench on the rails: each trial's code reaches them 1.5 clocks before its MSB strobe.",
+        "* The trim pins sit on the bridge without a kit buffer, as the comparator bench's static pins",
+        "* sit on their sources. Each trial's code reaches them 1.5 clocks before its MSB strobe.",
         f"aout [strobe_d {' '.join(f'{name}_d' for name in TRIMS)}] [strobe_a {' '.join(TRIMS)}] from_logic",
         f".model from_logic dac_bridge out_low=0 out_high={vdd:g} t_rise={trim.EDGE:g} t_fall={trim.EDGE:g}",
         "adone [done_d] [done] done_out",

@@ -129,7 +129,8 @@ Comparator
 - **Trim step shrunk to 1.04 mV.** The larger pair added drain capacitance on the integration
   nodes. The trim fingers are 0.15 x 0.45 um, for 1.22 mV a code (comparator, 20 samples, tt).
 - **Input leakage read as 26 pA of either sign (comparator leak deck, tt).** Gear at ``reltol=1e-4`` lost part of the
-  kickback charge in the mean over whole clocks. The leak deck runs at ``reltol=1e-5``.
+  kickback charge in the mean over whole clocks. The leak deck ran at ``reltol=1e-5``, which
+  still left 3 to 7 pA, and now integrates trapezoidally (see Run time).
 - **Droop deck stopped at ss_cold.** On the extracted array the droop transient stopped with
   "timestep too small" at 406 us (droop, ss_cold, extracted), while its comparator load decided.
   The deck cuts the current tolerance to 0.1 pA, as the comparator decks do, and its figures at
@@ -224,3 +225,54 @@ Run time
   sign-off configuration (commit 7aa79c6). The sign-off still started the comparator runs first,
   and its CI run took 40 min 13 s and 15,590 s of CPU (spec group 1,836 s, faults 489 s), so the
   order was restored. Not fixed: the item stays in the pending list.
+- **Comparator and trim tester runs at three and four times their CPU budget.** The plan gave a
+  comparator run 20 s and a trim tester run 1 min. One comparator run took 66.5 s of CPU at
+  27 C and 65.5 s at -40 and 85 C, and one trim tester run 236.6 s (tt, samples 1 to 4 at
+  27 C and 1 and 2 at the other temperatures, commit 568e368), so the two benches cost about
+  10,000 s of a CI run. Two thirds of every comparator deck went into the 2 x 1,024 cap_cmim
+  units of the extracted array, every trim search step was a deck of its own, each offset search
+  spanned +-40 mV, the leak deck ran three clocks a level at ``reltol=1e-5``, and the tester's
+  transistor run switched the whole array through twenty DAC line buffers for 76 clocks. Fixes:
+
+  - The comparator decks load each top plate with the array of the run's own netlist reduced to
+    one cap_cmim to each rail, with the summed area and perimeter of the units whose bottom
+    plates sit there and the extracted wiring to that rail (``trimsar/array_load.py``). Each
+    plate sees 6,964.85 fF against 6,964.6 fF on the full array (tt, sample 1), and every trim
+    search first compares the two and stops beyond 0.1%.
+  - The trim search is one deck. A one-decision transient starts its strobe 0.5 us after the
+    operating point, which is already the reset state, in place of a whole reset half.
+  - The trimmed offset is searched over +-3 mV first, the untrimmed one over +-1.5 mV about the
+    offset that the trim code predicts, and the model's offsets in windows about code 0, the top
+    bit and the line between them. A flip outside its window widens the search to +-40 mV. The
+    untrimmed offset is searched only at 27 C, where its row is.
+  - The leak deck measures one clock after the first, which read the same within 0.03 pA, and
+    integrates trapezoidally at the header's reltol. Under Gear the mean over the simulator's
+    steps left 3 to 7 pA on a pair with no gate current, and 0.7 pA even at ``reltol=1e-6``. A
+    leak planted on the comparator pin (100 GOhm to ground) now reads within 0.75 pA, and the
+    bench reads 0.3 to 1.6 pA where it read 5.0 to 6.9 pA.
+  - Static trim pins sit on their sources, as in the converter bench, and the tester's trim pins
+    on their bridge. Kit buffers there cost a fifth of every transient.
+  - The tester's transistor run holds the array at the preset. Every MSB decision that the
+    tester reads comes 2.5 clocks after the preset, by when the inputs' 10 kOhm sources have
+    settled the plates.
+
+  One comparator run now takes about 10.4 s of CPU at 27 C and 8.4 s at -40 and 85 C (153.8 s
+  for the 16 runs of samples 1 to 4), and one trim tester run 45.6 s, about 1,700 s for the two
+  benches in CI. The trim codes, the tester's codes on the model and on transistors,
+  ``latch_losses`` and ``hold_decision_errors`` did not move, and no offset moved by more than
+  0.035 mV against a resolution of 0.05 mV (same samples). One-off searches at ss_cold and
+  ff_hot (nominal and samples 1 and 2, outside the benches) found the same trim codes and
+  bracket middles up to 0.066 mV apart, and a 2 uV search at code 12 shows the reduced array
+  moving the trimmed offset by -3 uV at tt, +8 uV at ss_cold and -33 uV at ff_hot (sample 1
+  each), since the drivers' on-resistance no longer sits behind the units.
+  The model's noise parameter now comes from the same deck with the reduced arrays. It moved
+  from 146.4 to 145.7 uV at tt without mismatch, because the drivers' own noise no longer
+  reaches the plates. Under mismatch the deck's second comparator, which only times the
+  integration, takes other draws once the arrays draw none, and the trim tester printed 145.3
+  to 156.9 uV against 147.7 to 150.4 uV before.
+- **Windowed offset searches that always widened.** The first windowed searches kept each
+  earlier offset in an ngspice vector. Every transient opens a new plot, and ngspice rejects an
+  expression of vectors from two plots ("RHS ... invalid"), so every bit's window was lost and
+  its search widened to the whole span: 85 transients for the model's six offsets where 41 were
+  planned (trim tester, tt, sample 1). The offsets now pass between searches as variables, and a
+  unit test runs the windows on an ideal comparator in ngspice.

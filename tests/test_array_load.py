@@ -74,9 +74,9 @@ def test_held_follows_the_codes():
 
 
 def test_held_reads_drivers_inside_subcircuits():
-    drivers = re.findall(r"(?m)^X1[0-7] .*$", SMALL)
+    flat = re.findall(r"(?m)^X1[0-7] .*$", SMALL)
     hierarchical = SMALL
-    for line in drivers:
+    for line in flat:
         hierarchical = hierarchical.replace(line + "\n", "")
     hierarchical = hierarchical.replace(".subckt sar_dac ", "\n".join([
         ".subckt dac_driver in out vdd vss",
@@ -84,8 +84,9 @@ def test_held_reads_drivers_inside_subcircuits():
         "XM2 out in vss vss sg13_lv_nmos w=0.15u l=0.13u",
         ".ends dac_driver",
         ".subckt sar_dac "]))
-    hierarchical = hierarchical.replace("Cw0 ", "\n".join([f"xdriver_{side}{bit} dac_{side}{bit} bottom_{side}{bit} vdd vss dac_driver"
-                                                           for side in "pn" for bit in (1, 0)]) + "\nCw0 ")
+    drivers = [f"xdriver_{side}{bit} dac_{side}{bit} bottom_{side}{bit} vdd vss dac_driver"
+               for side in "pn" for bit in (1, 0)]
+    hierarchical = hierarchical.replace("Cw0 ", "\n".join(drivers) + "\nCw0 ")
     assert array_load.held(hierarchical, CODES) == array_load.held(SMALL, CODES)
 
 
