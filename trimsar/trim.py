@@ -164,7 +164,10 @@ def run_nudged(build, folder, name):
 
 
 def decision_stop(delay=RESET):
-    """End of a one-decision transient: the decision is read just before the strobe falls."""
+    """End of a one-decision transient: the decision is read just before the strobe falls.
+
+    Such a transient starts from its operating point, which is already the reset state, so the
+    strobe rises after RESET and not after a whole reset half."""
     return delay + HALF - SETTLE
 
 
