@@ -269,7 +269,9 @@ Run time
   from 146.4 to 145.7 uV at tt without mismatch, because the drivers' own noise no longer
   reaches the plates. Under mismatch the deck's second comparator, which only times the
   integration, takes other draws once the arrays draw none, and the trim tester printed 145.3
-  to 156.9 uV against 147.7 to 150.4 uV before.
+  to 156.9 uV against 147.7 to 150.4 uV before. The model bench takes the same parameters at
+  each corner. At ss_cold they now cost it 20.9 s of CPU, and its SNDR reads 61.31 dB as in the
+  CI run of commit 893fb76 (model, ss_cold).
 - **Windowed offset searches that always widened.** The first windowed searches kept each
   earlier offset in an ngspice vector. Every transient opens a new plot, and ngspice rejects an
   expression of vectors from two plots ("RHS ... invalid"), so every bit's window was lost and
