@@ -257,8 +257,9 @@ Run time
     settled the plates.
 
   One comparator run now takes about 10.4 s of CPU at 27 C and 8.4 s at -40 and 85 C (153.8 s
-  for the 16 runs of samples 1 to 4), and one trim tester run 45.6 s, about 1,700 s for the two
-  benches in CI. The trim codes, the tester's codes on the model and on transistors,
+  for the 16 runs of samples 1 to 4), and one trim tester run 45.6 s (samples 1 to 4), about
+  1,700 s for the two benches in CI. Runs of samples 1 to 8 on a busier machine took 12.4 s and
+  50.1 s a run, which makes 2,000 s. The trim codes, the tester's codes on the model and on transistors,
   ``latch_losses`` and ``hold_decision_errors`` did not move, and no offset moved by more than
   0.035 mV against a resolution of 0.05 mV (same samples). One-off searches at ss_cold and
   ff_hot (nominal and samples 1 and 2, outside the benches) found the same trim codes and
