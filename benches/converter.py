@@ -20,6 +20,9 @@ BITS = 10
 # half-scale points that show the DAC moves the top plates towards each other.
 DC_INPUTS = [-0.95, -0.90, -0.55, -0.15, 0.05, 0.40, 0.90, 0.95]
 EXTRA_INPUTS = [0.5, -0.5]
+# Inputs for the top-plate extremes alone: 1% from each rail, and half an LSB (2 VDD / 1024)
+# either side of zero, where a top plate comes nearest a rail at the MSB step.
+PLATE_INPUTS = [-0.98, 0.98, -1 / 1024, 1 / 1024]
 CLOCK_EDGES_NS = [20.2, 20.1, 20]
 
 
@@ -151,10 +154,12 @@ def main():
     code = trim.find_code(header, netlist, folder / "trim", vdd, temp=27)
     print(f"trim_code = {code}")
 
-    inputs = DC_INPUTS + EXTRA_INPUTS
+    inputs = DC_INPUTS + EXTRA_INPUTS + PLATE_INPUTS
     codes, found, window = convert(header, netlist, folder / "convert", vdd, code, inputs)
-    for fraction in inputs:
+    for fraction in DC_INPUTS + EXTRA_INPUTS:
         print(f"input {fraction:+.2f} VDD: code {codes[fraction]}")
+    for fraction in PLATE_INPUTS:
+        print(f"plate input {fraction:+.6f} VDD: code {codes[fraction]}")
     for fraction in EXTRA_INPUTS:
         print(f"code_{'plus' if fraction > 0 else 'minus'}_half = {codes[fraction]}")
 
@@ -172,6 +177,8 @@ def main():
     highest = max(ngspice.need(found, *[f"c{k}_{plate}_max" for k in conversions for plate in "pn"]))
     print(f"top_plate_min_mv = {lowest * 1e3:.2f}")
     print(f"top_plate_max_mv = {highest * 1e3:.2f}")
+    extremes = [ngspice.need(found, f"c{k}_{plate}_min", f"c{k}_{plate}_max") for k in conversions for plate in "pn"]
+    print(f"plate_headroom_mv = {linearity.plate_headroom_mv(extremes, vdd):.2f}")
 
     # MODEL AGREEMENT
     # The model takes its parameters from this run's own block simulations and the trim code found

@@ -77,3 +77,17 @@ def code_from_levels(levels, vdd):
             raise MeasurementError(f"bit level {level:.3g} V is neither low nor high")
         code = code * 2 + (level >= 0.5 * vdd)
     return code
+
+
+def plate_headroom_mv(extremes, vdd):
+    """Least distance of the top plates inside the rails, in mV, from (lowest, highest) voltage
+    pairs: the lowest above VSS at 0 V or the highest below vdd, negative once a plate leaves."""
+    pairs = [tuple(pair) for pair in extremes]
+    if not pairs or any(len(pair) != 2 for pair in pairs):
+        raise MeasurementError("top-plate extremes must be one or more (lowest, highest) pairs")
+    vdd, = _finite([vdd], "supply")
+    levels = _finite([level for pair in pairs for level in pair], "top-plate extremes")
+    pairs = list(zip(levels[::2], levels[1::2]))
+    if vdd <= 0 or any(low > high for low, high in pairs):
+        raise MeasurementError("a lowest level lies above its highest, or the supply is not positive")
+    return min(min(low, vdd - high) for low, high in pairs) * 1e3
