@@ -4,18 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {M1: 1.3 um. Its current into bit 9 is 3.3 to 3.8 times that of bit 8's
-minimum NMOS at tt, ss_cold and ff_hot, so the top plate does not dip when
-bit 9 rises as bit 8 falls (A 53-nW 9.1-ENOB 1-kS/s SAR ADC in 0.13-um
-CMOS for Medical Implant Devices, Section III-B). Faster is worse, because
-the floating array rides up with bit 9's edge while the other plates'
-minimum drivers let go: at 1.5 um the top plate passed VDD by 11 mV at the
-MSB step of an input just below zero, and by 14 to 41 mV at the preset
-after a code below 30 (ff_hot, extracted). Slower is worse too, because
-M1 also holds bit 9's plate at VDD on the N side while bits 8 to 0 fall
-together at the preset: the top plate then dipped below VSS after a
-0.98 VDD input, by 45 mV at 1.2 um and by 270 mV at 0.6 um, the width at
-which both MSB edges would land together (ff_hot, extracted).} 240 -240 0 0 0.3 0.3 {}
+T {M1: 1.35 um, 3.5 to 3.9 times the current of bit 8's minimum NMOS at
+tt, ss_cold and ff_hot, so the top plate does not dip when bit 9 rises as
+bit 8 falls (A 53-nW 9.1-ENOB 1-kS/s SAR ADC in 0.13-um CMOS for Medical
+Implant Devices, Section III-B). The other plates hang on minimum drivers,
+so a faster M1 lifts the whole array with bit 9's edge: at 1.5 um the top
+plate passed VDD by 11 mV at the MSB step of an input just below zero and
+by up to 41 mV at the preset after a code below 30. A slower M1 lets bit
+9's plate go while bits 8 to 0 fall together at the N side's preset: at
+1.2 um the top plate dipped 45 mV below VSS after a 0.98 VDD input, and by
+270 mV at 0.6 um, where both MSB edges would land together. Figures from
+a short deck of the core on the extracted array at ff_hot.} 240 -240 0 0 0.3 0.3 {}
 T {M2: 0.4 um, close to M1 in current. At the preset bits 8 to 0 rise
 together and lift bit 9's plate through the floating top plate, so a
 minimum NMOS let the top plate overshoot the previous sample by 120 mV.
@@ -40,7 +39,7 @@ N 20 60 100 60 {lab=vss}
 N 100 60 100 130 {lab=vss}
 N -160 130 20 130 {lab=vss}
 N 20 130 100 130 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -160 0 0 0 {name=p1 lab=in}
 C {opin.sym} 160 0 0 0 {name=p2 lab=out}

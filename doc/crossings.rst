@@ -342,15 +342,17 @@ wire estimates, read 11.3 to 20.2 mV here and 15.5 mV at ``tt``. In that run swi
 Misses
 ------
 
-- **Switch stress at every crossing.** ``stress_headroom_mv`` is -6.35 to -20.47 mV, and at every
-  crossing the worst device is the sampling device ``XMsw`` of ``xsw_n``, 8 to 15 ns after the
-  third conversion of the sampler deck starts sampling. The conversion before it leaves ``top_n``
-  near VDD, and the bits return to the preset as the boosted gate rises. The preset lifts
-  ``top_n`` 5.6 to 21.0 mV past VDD while the gate of ``xsw_n`` is still at 0.62 to 0.81 V
+- **Switch stress at every crossing.** ``stress_headroom_mv`` was -6.35 to -20.47 mV in that run,
+  and at every crossing the worst device was the sampling device ``XMsw`` of ``xsw_n``, 8 to 15 ns
+  after the third conversion of the sampler deck starts sampling. The conversion before it leaves
+  ``top_n`` near VDD, and the bits return to the preset as the boosted gate rises. The preset
+  lifted ``top_n`` 5.6 to 21.0 mV past VDD while the gate of ``xsw_n`` was still at 0.62 to 0.81 V
   (``switch_nodes.txt`` of each run). This is the preset overshoot that the design failures notes
-  describe for the drawn array, and it does not come from the crossings. The same bench at the
-  locked corners (``signoff sim crossings/trimsar.toml sampler --corner tt,ss_cold,ff_hot``) gives
-  -1.31 mV at ``tt``, where the worst device is ``XMar`` of ``xsw_p`` at the first sample, and
-  -11.17 mV at ``ss_cold`` and -14.66 mV at ``ff_hot``, both on ``XMsw``. The largest excess is at
-  ``fast_hot_wcs``, the only crossing at 1.32 V. The ``switch_stress`` row is locked as out of
-  reach and stays pending.
+  describe for the drawn array, and it does not come from the crossings. Since bit 9's PMOS was
+  narrowed to 1.35 um, the sampler alone at the five crossings (``signoff sim
+  crossings/trimsar.toml sampler``, extracted array) reads -2.01 mV at ``slow_cold``, -1.42 mV at
+  ``fast_hot_low``, -2.30 mV at ``slow_cold_bcs``, -1.56 mV at ``fast_hot_wcs`` and -1.41 mV at
+  ``fast_hot_low_wcs``, on ``XMar`` and ``XMcas``, the switch's own edges. Its ``error_lsb`` is
+  0.020 to 0.082 LSB there. At the locked corners the row reads -1.31 mV at ``tt``, -1.77 mV at
+  ``ss_cold`` and -1.60 mV at ``ff_hot``. The ``switch_stress`` row is locked as out of reach and
+  stays pending.

@@ -54,6 +54,22 @@ DAC
   the top plate overshoot the previous sample by 120 mV (sampler, tt). The sampling device then saw about
   90 mV more than VDD (sampler at tt before the change). The bit 9 NMOS is 0.4 um, close to its
   PMOS in current; much wider, its own fall made the top plate undershoot instead.
+- **Top plate past VDD at the MSB step.** For an input just below zero the MSB decision is 0,
+  so on the P side bit 9 rises while bit 8 falls. The top plate reached 1332.8 mV at ff_hot and
+  1083.5 mV at ss_cold (converter, extracted array, inputs off the grid). A short deck of the
+  core's MSB step and preset on the extracted array, not kept as a bench, showed the cause. The
+  bit 9 PMOS (1.5 um, about four times bit 8's minimum NMOS in current) lifts the floating array
+  as a whole, and the plates of bits 8 to 0, held only by minimum inverters, ride up with the top
+  plate before bit 8 has fallen. The bit 9 PMOS is now 1.35 um, and at the same step the top plate
+  stays 32.7 mV inside VDD at tt, 19.9 mV at ss_cold and 14.1 mV at ff_hot (converter, extracted
+  array, input half an LSB below zero). ``plate_headroom`` is then 8.58, 7.98 and 9.48 mV at the
+  three corners, set by the inputs 1% from a rail, whose plates the MSB step moves 3 to 4 mV
+  nearer that rail.
+- **Bit 9 PMOS sized to land with bit 8.** Twice bit 8's NMOS current (0.6 um) lands both MSB
+  edges together, but that PMOS also holds bit 9's N plate at VDD while bits 8 to 0 fall together
+  at the preset. There it let the whole array sink, and the top plate went 270 mV below VSS after
+  a 0.98 VDD input (short deck, ff_hot, extracted array). At 1.2 um it still went 45 mV below, so
+  the width was kept near its old value.
 - **Charge drift on floating top plates.** With Gear integration, the kit's cap_cmim (55 mOhm in
   series with each unit) loses charge from a floating node at a rate that depends on the maximum
   time step: about 3.5 mV in 100 us at 0.1 us steps and 0.5 mV at 0.5 us (dac, tt). The drift is the same
@@ -82,10 +98,31 @@ DAC layout
   past them as it does between units, and the difference is 0.002 fF.
 - **Top plate past VDD at the preset again.** The estimated bottom-plate wire loads (0.4 fF a
   unit) had slowed the drivers' edges. The drawn array's bottom plates are lighter, so the preset
-  lifts the top plate about 15 mV past VDD before the sampling gate rises, and ``switch_stress``
-  reads -11.17 mV at ss_cold and -14.66 mV at ff_hot on ``XMsw`` (sampler, extracted array), against
-  -1.77 and -1.18 mV with the estimates. The row is locked as out of reach and stays pending with
-  these figures.
+  lifted the top plate about 15 mV past VDD before the sampling gate rose, and ``switch_stress``
+  read -11.17 mV at ss_cold and -14.66 mV at ff_hot on ``XMsw`` (sampler, extracted array), against
+  -1.77 and -1.18 mV with the estimates. As at the MSB step, bit 9's fast PMOS lifted the whole
+  array after a code below 512, and the plates of bits 8 and 7 rose by 0.55 and 0.45 V while they
+  should have stayed on VSS (short deck, ff_hot, extracted array). With the bit 9 PMOS at 1.35 um
+  the row reads -1.31 mV at tt, -1.77 mV at ss_cold and -1.60 mV at ff_hot, on ``XMar`` and
+  ``XMcas``, and -1.41 to -2.30 mV at the crossings (sampler, extracted array). That is the
+  switch's own edge feedthrough again, and the row stays locked as out of reach.
+- **Top plate outside the rails at the preset after an input 1% from a rail.** When bits 8 to 0
+  rise together at the preset after a code near 1023, nothing falls against them, and the array
+  rides up until bit 9's NMOS, which holds its plate on VSS, sinks their current. The top plate
+  passed VDD by 35 mV at ff_hot and 55 mV at ss_cold after a 0.98 VDD input, with the old and the
+  new bit 9 PMOS alike (short deck, extracted array). On the N side the bit 9 PMOS holds the
+  plate, and at 1.35 um the top plate dipped 48 mV below VSS at ss_cold, against 5 mV at 1.5 um.
+  A 0.6 um NMOS held the P side 20 mV inside VDD at ff_hot, but its own fall at the preset after a
+  code below 512 took the top plate 95 mV below VSS. Neither bench sees this, because the
+  sampler's inputs stop 2.5% from a rail and the converter's top-plate extremes end before the
+  preset. A bit 9 driver that holds hard but moves slowly would mend it, for example a strong
+  output pair whose gates are turned on by weak devices and off by strong ones. It is not built.
+- **Droop deck stopped with a 1.3 um bit 9 PMOS.** At 1.3 um the droop deck stopped with
+  "timestep too small" at 550.833 us, the first strobe edge of its sixth conversion, at tt with
+  edges of 2.0 and 2.3 ns and with a 1e14 Ohm shunt on every node (droop, extracted array). The
+  converter stopped at ss_cold in the isolated p-well diode of a sampling switch at each of its
+  three clock edges. At 1.35 um, as at 1.5 um, both run through, so the PMOS is 1.35 um. No
+  physical cause was found, and nothing in the circuit moves at that strobe edge.
 - **Analog power up from 160 to 205 nW at tt.** The Metal5 bottom plates of neighbouring rows lie
   0.3 um apart, and the extraction couples bit 9's plates to bit 8's by 340 fF and to bit 7's by
   158 fF a side. The drivers charge that coupling whenever two such bits move apart, and the

@@ -84,11 +84,11 @@ proc device {name cell x y} {
 set nmos(s) [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.15 l 0.13 viasrc 0 viadrn 0 viagate 0]
 set pmos(s) [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.15 l 0.13 viasrc 0 viadrn 0 viagate 0]
 set nmos(m) [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.4 l 0.13 viasrc 0 viadrn 0 viagate 0]
-set pmos(m) [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1.3 l 0.13 viasrc 0 viadrn 0 viagate 0]
+set pmos(m) [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1.35 l 0.13 viasrc 0 viadrn 0 viagate 0]
 # Pad centres of the generators' cells: gate pads at +-g, drain pad at -d (source at +d)
 array set gN {s 0.37 m 0.42}
 array set dN {s 0.285 m 0.255}
-array set gP {s 0.37 m 0.87}
+array set gP {s 0.37 m 0.895}
 array set dP {s 0.285 m 0.255}
 
 proc gapx {g} { global P; return [expr {$g * $P + 1.75}] }
