@@ -115,7 +115,7 @@ DAC layout
   A 0.6 um NMOS held the P side 20 mV inside VDD at ff_hot, but its own fall at the preset after a
   code below 512 took the top plate 95 mV below VSS. Neither bench sees this, because the
   sampler's inputs stop 2.5% from a rail and the converter's top-plate extremes end before the
-  preset. A bit 9 driver that holds hard but moves slowly would mend it, for example a strong
+  preset. A bit 9 driver that holds hard but moves slowly could mend it, for example a strong
   output pair whose gates are turned on by weak devices and off by strong ones. It is not built.
 - **Droop deck stopped with a 1.3 um bit 9 PMOS.** At 1.3 um the droop deck stopped with
   "timestep too small" at 550.833 us, the first strobe edge of its sixth conversion, at tt with
