@@ -353,6 +353,6 @@ Misses
   crossings/trimsar.toml sampler``, extracted array) reads -2.01 mV at ``slow_cold``, -1.42 mV at
   ``fast_hot_low``, -2.30 mV at ``slow_cold_bcs``, -1.56 mV at ``fast_hot_wcs`` and -1.41 mV at
   ``fast_hot_low_wcs``, on ``XMar`` and ``XMcas``, the switch's own edges. Its ``error_lsb`` is
-  0.020 to 0.082 LSB there. At the locked corners the row reads -1.31 mV at ``tt``, -1.77 mV at
+  0.020 to 0.082 LSB there. At the locked corners the row reads -1.26 mV at ``tt``, -1.77 mV at
   ``ss_cold`` and -1.60 mV at ``ff_hot``. The ``switch_stress`` row is locked as out of reach and
   stays pending.

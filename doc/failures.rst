@@ -103,7 +103,7 @@ DAC layout
   -1.77 and -1.18 mV with the estimates. As at the MSB step, bit 9's fast PMOS lifted the whole
   array after a code below 512, and the plates of bits 8 and 7 rose by 0.55 and 0.45 V while they
   should have stayed on VSS (short deck, ff_hot, extracted array). With the bit 9 PMOS at 1.35 um
-  the row reads -1.31 mV at tt, -1.77 mV at ss_cold and -1.60 mV at ff_hot, on ``XMar`` and
+  the row reads -1.26 mV at tt, -1.77 mV at ss_cold and -1.60 mV at ff_hot, on ``XMar`` and
   ``XMcas``, and -1.41 to -2.30 mV at the crossings (sampler, extracted array). That is the
   switch's own edge feedthrough again, and the row stays locked as out of reach.
 - **Top plate outside the rails at the preset after an input 1% from a rail.** When bits 8 to 0
