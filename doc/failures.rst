@@ -115,8 +115,12 @@ DAC layout
   A 0.6 um NMOS held the P side 20 mV inside VDD at ff_hot, but its own fall at the preset after a
   code below 512 took the top plate 95 mV below VSS. Neither bench sees this, because the
   sampler's inputs stop 2.5% from a rail and the converter's top-plate extremes end before the
-  preset. A bit 9 driver that holds hard but moves slowly could mend it, for example a strong
-  output pair whose gates are turned on by weak devices and off by strong ones. It is not built.
+  preset. A bit 9 driver that holds hard but moves slowly could mend it. One was tried in the
+  short deck at ff_hot, not drawn: a 1.5/0.6 um output pair whose gates are turned off by strong
+  devices and on by long-channel ones loaded with small MIM capacitors. It held the P side 19.7 mV
+  inside VDD after the 0.98 VDD input, but bit 9 then moved after bit 8 at the MSB step, and the
+  top plate went 54 to 509 mV below VSS for a -0.98 VDD input as the ramp was slowed. Such a driver
+  must start with bit 8's edge and track it over the corners, and it is not built.
 - **Droop deck stopped with a 1.3 um bit 9 PMOS.** At 1.3 um the droop deck stopped with
   "timestep too small" at 550.833 us, the first strobe edge of its sixth conversion, at tt with
   edges of 2.0 and 2.3 ns and with a 1e14 Ohm shunt on every node (droop, extracted array). The
