@@ -49,7 +49,7 @@ DAC
   bit 9 driver let bit 8's NMOS win, and the top plate dipped 218 mV below a 5% input (converter, tt).
   The bit 9 PMOS was widened to 0.9 um and later to 1.5 um, and the dip is under 12 mV in every
   converter and dac run since (``dac.dip_mv`` at most 7.8 mV over 20 samples at tt). The PMOS is
-  now 1.35 um (below), and ``dac.dip_mv`` is at most 6.6 mV over the same samples (extracted
+  now 1.35 um (below), and ``dac.dip_mv`` is at most 6.6 mV over 20 samples at tt (extracted
   array).
 - **Top plate past the previous sample at the preset.** When bits 8 to 0 rose together at the
   preset, they lifted bit 9's plate through the floating top plate, and a minimum bit 9 NMOS let
