@@ -115,9 +115,9 @@ DAC layout
   new bit 9 PMOS alike (short deck, extracted array). On the N side the bit 9 PMOS holds the
   plate, and at 1.35 um the top plate dipped 48 mV below VSS at ss_cold, against 5 mV at 1.5 um.
   A 0.6 um NMOS held the P side 20 mV inside VDD at ff_hot, but its own fall at the preset after a
-  code below 512 took the top plate 95 mV below VSS. Neither bench sees this, because the
-  sampler's inputs stop 2.5% from a rail and the converter's top-plate extremes end before the
-  preset. A bit 9 driver that holds hard but moves slowly could mend it. One was tried in the
+  code below 512 took the top plate 95 mV below VSS (short deck, ff_hot). Neither bench sees
+  this, because the sampler's inputs stop 2.5% from a rail and the converter's top-plate extremes
+  end before the preset. A bit 9 driver that holds hard but moves slowly could mend it. One was tried in the
   short deck at ff_hot, not drawn: a 1.5/0.6 um output pair whose gates are turned off by strong
   devices and on by long-channel ones loaded with small MIM capacitors. It held the P side 19.7 mV
   inside VDD after the 0.98 VDD input, but bit 9 then moved after bit 8 at the MSB step, and the
@@ -128,7 +128,7 @@ DAC layout
   edges of 2.0 and 2.3 ns and with a 1e14 Ohm shunt on every node (droop, extracted array). The
   converter stopped at ss_cold in the isolated p-well diode of a sampling switch at each of its
   three clock edges. At 1.35 um, as at 1.5 um, both run through, so the PMOS is 1.35 um. No
-  physical cause was found, and nothing in the circuit moves at that strobe edge.
+  physical cause was found, and no bottom plate moves at that strobe edge.
 - **Analog power up from 160 to 205 nW at tt.** The Metal5 bottom plates of neighbouring rows lie
   0.3 um apart, and the extraction couples bit 9's plates to bit 8's by 340 fF and to bit 7's by
   158 fF a side. The drivers charge that coupling whenever two such bits move apart, and the
