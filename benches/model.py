@@ -37,6 +37,9 @@ def report(parameters, extra):
     print(f"comparator_offset_zero_mv = {parameters['comparator_offset_zero_v'] * 1e3:.4f}")
     for bit in range(trim.BITS):
         print(f"comparator_trim_weight_{bit}_mv = {parameters[f'comparator_trim_weight_v_{bit}'] * 1e3:.4f}")
+    curvature = parameters["comparator_trim_curvature_v"]
+    print(f"comparator_trim_curvature_uv = {curvature * 1e6:.4f}")
+    print(f"comparator_trim_bend_mv_at_{model.CURVATURE_CODE} = {curvature * model.trim_pairs(model.CURVATURE_CODE) * 1e3:.4f}")
     print(f"comparator_noise_uv_estimate = {parameters['comparator_noise_v'] * 1e6:.2f}")
 
 

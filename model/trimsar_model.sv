@@ -127,7 +127,8 @@ module trimsar_model (
     comparator.load(setting("comparator_offset_zero_v"),
                     setting("comparator_trim_weight_v_0"), setting("comparator_trim_weight_v_1"),
                     setting("comparator_trim_weight_v_2"), setting("comparator_trim_weight_v_3"),
-                    setting("comparator_trim_weight_v_4"), setting("comparator_noise_v"),
+                    setting("comparator_trim_weight_v_4"), setting("comparator_trim_curvature_v"),
+                    setting("comparator_noise_v"),
                     $rtoi(setting("noise_seed")));
     loaded = 1'b1;
   end

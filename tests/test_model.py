@@ -259,3 +259,59 @@ def test_ideal_model_on_a_short_sine(tmp_path):
     parameters = model.write_ideal_parameters(tmp_path / "ideal.par", VDD)
     codes, _ = model.convert_sine(tmp_path, parameters, 16, VDD, conversions=256, cycles=127)
     assert spectrum.sndr_db(codes, 127) == pytest.approx(6.02 * 10 + 1.76 - 0.5, abs=1.0)
+
+
+# TRIM CURVATURE
+def quadratic_trim(zero, slope, curvature):
+    """Comparator keys and the offset at code 15 of an offset that is exactly quadratic in the code."""
+    def offset(code):
+        return zero + slope * code + curvature * code * code
+
+    figures = {"comparator_offset_zero_v": offset(0)}
+    figures |= {f"comparator_trim_weight_v_{bit}": offset(1 << bit) - offset(0) for bit in range(5)}
+    return figures, offset(15)
+
+
+@pytest.mark.parametrize("code, pairs", [(15, 140), (14, 112), (17, 32), (31, 620), (16, 0), (0, 0)])
+def test_trim_pairs(code, pairs):
+    assert model.trim_pairs(code) == pairs
+
+
+@pytest.mark.parametrize("code", [32, -1, 1.5, True, None])
+def test_trim_pairs_refuse_a_bad_code(code):
+    with pytest.raises(model.ModelError):
+        model.trim_pairs(code)
+
+
+@pytest.mark.parametrize("curvature", [3.3e-6, -5.0e-6])
+def test_trim_curvature_recovered(curvature):
+    figures, offset = quadratic_trim(19.6e-3, -1.32e-3, curvature)
+    assert model.trim_curvature(offset, figures) == pytest.approx(curvature, rel=1e-9)
+
+
+def test_trim_curvature_of_additive_bits_is_zero():
+    figures, offset = quadratic_trim(19.6e-3, -1.32e-3, 0.0)
+    assert model.trim_curvature(offset, figures) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_trim_curvature_refuses_missing_or_bad_figures():
+    figures, offset = quadratic_trim(19.6e-3, -1.32e-3, 3.3e-6)
+    with pytest.raises(model.ModelError):
+        model.trim_curvature(offset, {key: value for key, value in figures.items() if not key.endswith("_2")})
+    with pytest.raises(model.ModelError):
+        model.trim_curvature(float("nan"), figures)
+    with pytest.raises(model.ModelError, match="fewer than two bits"):
+        model.trim_curvature(offset, figures, code=16)
+
+
+def test_model_bends_the_offset_with_the_trim_code(tmp_path):
+    # Ten LSB at code 15 (140 pairs), none at code 16, which sets one bit.
+    lsb = 2 * VDD / model.CODES
+    parameters = model.ideal_parameters(VDD)
+    parameters["comparator_trim_curvature_v"] = 10 * lsb / 140
+    path = model.write_parameters(tmp_path / "curved.par", parameters)
+    bent, _ = model.convert_levels(tmp_path / "bent", path, 15, list(LEVELS), VDD)
+    single, _ = model.convert_levels(tmp_path / "single", path, 16, list(LEVELS), VDD)
+    assert bent == [code - 10 for code in LEVELS.values()]
+    assert single == list(LEVELS.values())
+

@@ -30,7 +30,7 @@ KEYS = ["vdd",
         "terminating_p", "terminating_n", "parasitic_p", "parasitic_n",
         "tau_low_us", "tau_mid_us", "tau_high_us", "tau_low_input_v", "tau_mid_input_v", "tau_high_input_v",
         "droop_high_lsb", "droop_high_rate", "droop_low_lsb", "droop_low_rate", "droop_window_s",
-        *COMPARATOR_KEYS, "noise_seed"]
+        *COMPARATOR_KEYS, "comparator_trim_curvature_v", "noise_seed"]
 
 
 class ModelError(RuntimeError):
@@ -39,7 +39,7 @@ class ModelError(RuntimeError):
 
 # PARAMETER FILE
 def ideal_parameters(vdd, unit=1e-15):
-    """Exact binary weights with no parasitic, lag, droop, offset or noise."""
+    """Exact binary weights with no parasitic, lag, droop, offset, trim curvature or noise."""
     parameters = {"vdd": vdd}
     for side in "pn":
         parameters |= {f"weight_{side}_{bit}": unit * 2 ** bit for bit in range(BITS)}
@@ -49,6 +49,7 @@ def ideal_parameters(vdd, unit=1e-15):
                    "droop_high_lsb": 0.0, "droop_high_rate": 0.0, "droop_low_lsb": 0.0, "droop_low_rate": 0.0,
                    "droop_window_s": DROOP_WINDOW_S}
     parameters |= {key: 0.0 for key in COMPARATOR_KEYS}
+    parameters["comparator_trim_curvature_v"] = 0.0
     parameters["noise_seed"] = 1
     return parameters
 
@@ -342,6 +343,55 @@ def measure_comparator(header, netlist, folder, vdd, temp=None):
     return {key: float(found[key]) for key in COMPARATOR_KEYS}
 
 
+# TRIM CURVATURE
+# The offset bends with the square of the trim code. The weights of single bits, each measured
+# from code 0, already hold their own share of the bend, and what is left grows with the products
+# of pairs of set bits. Code 15 sets bits 0 to 3, the most pairs below mid-code, where the trims
+# of typical silicon lie.
+CURVATURE_CODE = 15
+
+
+def trim_pairs(code):
+    """code squared less the squares of its set bits: twice the sum of 2^j 2^k over its pairs of set bits."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < trim.CODES:
+        raise ModelError(f"trim code {code!r} is outside 0 to {trim.CODES - 1}")
+    return code * code - sum(4 ** bit for bit in range(trim.BITS) if code >> bit & 1)
+
+
+def trim_curvature(offset, figures, code=CURVATURE_CODE):
+    """Curvature of the offset against trim code, in volts a code squared, from the offset at a
+    code with two or more bits set and the comparator keys of the same corner."""
+    pairs = trim_pairs(code)
+    if not pairs:
+        raise ModelError(f"trim code {code} has fewer than two bits set")
+    values = [offset, figures.get("comparator_offset_zero_v")]
+    values += [figures.get(f"comparator_trim_weight_v_{bit}") for bit in range(trim.BITS) if code >> bit & 1]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
+        raise ModelError(f"no finite offset and trim weights for code {code}: {values!r}")
+    return (values[0] - sum(values[1:])) / pairs
+
+
+def curvature_deck(header, netlist, vdd, temp=None, edge=trim.EDGE):
+    """One bisection of the offset at CURVATURE_CODE, in the comparator bench's circuit."""
+    from benches import comparator as bench
+
+    middle = f"{vdd / 2:g}"
+    control = [".control", "set num_threads=1", "save decision",
+               *bench.bisection(f"code_{CURVATURE_CODE}", bench.SPAN, vdd), ".endc", ".end", ""]
+    return trim.circuit(header, netlist, vdd, CURVATURE_CODE, (middle, middle), temp, edge) + "\n".join(control)
+
+
+def measure_trim_curvature(header, netlist, folder, vdd, figures, temp=None):
+    """comparator_trim_curvature_v at the corner of the header, given that corner's comparator keys."""
+    from benches import comparator as bench
+
+    found = ngspice.values(trim.run_nudged(lambda edge: curvature_deck(header, netlist, vdd, temp, edge),
+                                           folder, "trim_curvature"))
+    offset = bench.offset_of(found, f"code_{CURVATURE_CODE}")
+    return {"comparator_trim_curvature_v": trim_curvature(offset, figures)}
+
+
 def measure(header, netlist, folder, vdd, report=print, noise_seed=1):
     """Every model parameter from block simulations at the corner of the header, and the droop
     bench's points and each side's whole top-plate capacitance beside them.
@@ -353,7 +403,8 @@ def measure(header, netlist, folder, vdd, report=print, noise_seed=1):
     steps = [("dac", lambda where: measure_dac(header, netlist, where, vdd)),
              ("sampler", lambda where: measure_sampling(header, netlist, where, vdd)),
              ("droop", lambda where: measure_droop(header, netlist, where)),
-             ("comparator", lambda where: measure_comparator(header, netlist, where, vdd))]
+             ("comparator", lambda where: measure_comparator(header, netlist, where, vdd)),
+             ("trim_curvature", lambda where: measure_trim_curvature(header, netlist, where, vdd, parameters))]
     for name, step in steps:
         started = cpu_seconds()
         found = step(folder / name)
@@ -382,6 +433,7 @@ def prepare(header, netlist, folder, vdd, notes=(), report=print, noise_seed=1):
         "weights, terminating units and parasitic: DAC step deck on the core (switches, array, comparator)",
         "time constants: the sampler deck; droop: exponential fits through the droop deck's points",
         "comparator: offsets by bisection at the corner temperature; noise is a .noise estimate",
+        f"trim curvature: offset by bisection at trim code {CURVATURE_CODE} against the bits' weights",
         f"trim code {code} from the search at {trim.TRIM_TEMP} C"])
     return file, code, parameters, extra
 
@@ -551,3 +603,4 @@ def convert_ramp(folder, parameters, code, vdd, conversions, span=1.0, **options
     """Model codes of a stepped ramp from -span to +span VDD of differential input, one step a conversion."""
     fractions = [-span + 2 * span * index / (conversions - 1) for index in range(conversions)]
     return convert_levels(folder, parameters, code, fractions, vdd, **options)
+
