@@ -185,6 +185,12 @@ def main():
         print(f"input {fraction:+.2f} VDD: model code {simulated[fraction]}")
     transistor = {fraction: codes[fraction] for fraction in DC_INPUTS}
     print(f"model_error_lsb = {model.worst_code_difference(simulated, transistor)}")
+    distances = model.model_edge_distances(folder / "model" / "edges", file, code, vdd, transistor)
+    for fraction in DC_INPUTS:
+        print(f"input {fraction:+.2f} VDD: model edge distance {distances[fraction]:+.3f} LSB")
+    least, greatest = model.distance_span(distances)
+    print(f"model_edge_distance_min_lsb = {least:.3f}")
+    print(f"model_edge_distance_max_lsb = {greatest:.3f}")
     print(f"converter_cpu_s = {time.process_time() - started + sum(os.times()[2:4]):.1f}")
 
 

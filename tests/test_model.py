@@ -315,3 +315,67 @@ def test_model_bends_the_offset_with_the_trim_code(tmp_path):
     assert bent == [code - 10 for code in LEVELS.values()]
     assert single == list(LEVELS.values())
 
+
+# CODE EDGES
+def test_edge_distances_place_each_input():
+    edges = {100: 0.100, 101: 0.102, 102: 0.104, 500: 0.500, 501: 0.503}
+    transistor = {0.1005: 100, 0.1035: 101, 0.5015: 500}
+    distances = model.edge_distances(transistor, edges)
+    assert distances[0.1005] == pytest.approx(0.25)
+    assert distances[0.1035] == pytest.approx(0.75)
+    assert distances[0.5015] == pytest.approx(0.5)
+    assert model.edge_distances({0.1035: 100}, edges)[0.1035] == pytest.approx(1.75)
+    assert model.edge_distances({0.1005: 101}, edges)[0.1005] == pytest.approx(-0.75)
+
+
+@pytest.mark.parametrize("transistor, edges", [
+    ({}, {100: 0.1, 101: 0.102}),
+    ({0.1005: 101}, {100: 0.1, 101: 0.102}),
+    ({0.1005: 100.0}, {100: 0.1, 101: 0.102}),
+    ({0.1005: None}, {100: 0.1, 101: 0.102}),
+    ({float("nan"): 100}, {100: 0.1, 101: 0.102}),
+    ({0.1005: 100}, {100: 0.102, 101: 0.1}),
+])
+def test_edge_distances_refuse_bad_inputs(transistor, edges):
+    with pytest.raises(model.ModelError):
+        model.edge_distances(transistor, edges)
+
+
+@pytest.mark.parametrize("first, second", [(-0.4, 1.3), (1.3, -0.4)])
+def test_distance_span_in_either_order(first, second):
+    assert model.distance_span({-0.9: first, 0.05: 0.5, 0.9: second}) == (-0.4, 1.3)
+
+
+@pytest.mark.parametrize("distances", [{}, {0.05: float("nan")}, {0.05: None}])
+def test_distance_span_refuses_bad_distances(distances):
+    with pytest.raises(model.ModelError):
+        model.distance_span(distances)
+
+
+def test_ideal_model_edges_and_distances(tmp_path):
+    # The ideal model's code c starts at c / 512 - 1 of VDD, and noise must not move an edge.
+    parameters = model.ideal_parameters(VDD)
+    parameters["comparator_noise_v"] = 2 * VDD / model.CODES
+    path = model.write_parameters(tmp_path / "noisy.par", parameters)
+    edges = model.code_edges(tmp_path / "edges", path, 16, VDD, [18, 537, 538])
+    for code, edge in edges.items():
+        assert edge == pytest.approx(code / 512 - 1, abs=1e-6)
+    transistor = {18.25 / 512 - 1: 18, 300.75 / 512 - 1: 301, 537.5 / 512 - 1: 536}
+    distances = model.model_edge_distances(tmp_path / "distances", path, 16, VDD, transistor)
+    assert [distances[fraction] for fraction in transistor] == pytest.approx([0.25, -0.25, 1.5], abs=1e-3)
+
+
+def test_offset_moves_the_model_edges(tmp_path):
+    lsb = 2 * VDD / model.CODES
+    parameters = model.ideal_parameters(VDD)
+    parameters["comparator_offset_zero_v"] = 0.4 * lsb
+    path = model.write_parameters(tmp_path / "offset.par", parameters)
+    edges = model.code_edges(tmp_path, path, 16, VDD, [600])
+    assert edges[600] == pytest.approx((600 + 0.4) / 512 - 1, abs=1e-6)
+
+
+@pytest.mark.parametrize("targets", [[0], [1024], [17.5], []])
+def test_code_edges_refuse_codes_without_edges(tmp_path, targets):
+    path = model.write_ideal_parameters(tmp_path / "ideal.par", VDD)
+    with pytest.raises(model.ModelError):
+        model.code_edges(tmp_path, path, 16, VDD, targets)

@@ -604,3 +604,82 @@ def convert_ramp(folder, parameters, code, vdd, conversions, span=1.0, **options
     fractions = [-span + 2 * span * index / (conversions - 1) for index in range(conversions)]
     return convert_levels(folder, parameters, code, fractions, vdd, **options)
 
+
+# CODE EDGES
+EDGE_RESOLUTION_LSB = 1e-4
+
+
+def quiet_parameters(parameters):
+    """A copy of a parameter file's values with the comparator noise off."""
+    values = dict(read_parameters(parameters))
+    values["comparator_noise_v"] = 0.0
+    return values
+
+
+def code_edges(folder, parameters, code, vdd, targets, resolution_lsb=EDGE_RESOLUTION_LSB):
+    """{target: differential input, as a fraction of VDD, at which the model's code first reaches target}.
+
+    Every target is bisected at once, one Icarus run a step, between -VDD and +VDD of differential
+    input, with the comparator noise off. The model must give a code below each target at -VDD and
+    at or above it at +VDD."""
+    targets = sorted(set(targets))
+    bad = [target for target in targets
+           if isinstance(target, bool) or not isinstance(target, int) or not 0 < target < CODES]
+    if not targets or bad:
+        raise ModelError(f"code edges are defined for codes 1 to {CODES - 1}, not {bad or 'none'}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    quiet = write_parameters(folder / "quiet.par", quiet_parameters(parameters), ["comparator noise off"])
+    ends, _ = convert_levels(folder / "ends", quiet, code, [-1.0, 1.0], vdd)
+    if not (ends[0] < targets[0] and ends[1] >= targets[-1]):
+        raise ModelError(f"the model gives codes {ends[0]} and {ends[1]} at -VDD and +VDD, which do not bracket "
+                         f"codes {targets[0]} to {targets[-1]}")
+    low = {target: -1.0 for target in targets}
+    high = {target: 1.0 for target in targets}
+    steps = math.ceil(math.log2(2.0 / (resolution_lsb * 2.0 / CODES)))
+    for step in range(steps):
+        middles = [(low[target] + high[target]) / 2 for target in targets]
+        codes, _ = convert_levels(folder / "bisection", quiet, code, middles, vdd, name=f"step_{step:02d}")
+        for target, middle, found in zip(targets, middles, codes):
+            if found >= target:
+                high[target] = middle
+            else:
+                low[target] = middle
+    return {target: (low[target] + high[target]) / 2 for target in targets}
+
+
+def edge_distances(transistor_codes, edges):
+    """{input: where the input lies between the model's edges of the transistor's code and the next, in LSB}.
+
+    transistor_codes is {input fraction: code} and edges is {code: input fraction} as code_edges
+    gives it. A distance from 0 to 1 means the model gives the transistor's code, below 0 that the
+    model's code is lower and above 1 that it is higher."""
+    if not transistor_codes:
+        raise ModelError("no transistor codes to place between the model's edges")
+    distances = {}
+    for fraction, code in transistor_codes.items():
+        if isinstance(code, bool) or not isinstance(code, int) or not isinstance(fraction, (int, float)) \
+                or not math.isfinite(fraction):
+            raise ModelError(f"code {code!r} at input {fraction!r} is not a whole code at a finite input")
+        if code not in edges or code + 1 not in edges:
+            raise ModelError(f"no model edges for code {code} at {fraction:+.4f} VDD")
+        lower, upper = edges[code], edges[code + 1]
+        if not upper > lower:
+            raise ModelError(f"the model's edges of code {code} ({lower:.6g}, {upper:.6g}) do not rise")
+        distances[fraction] = (fraction - lower) / (upper - lower)
+    return distances
+
+
+def distance_span(distances):
+    """(least, greatest) of the edge distances; an empty set or a distance that is not finite raises."""
+    values = list(distances.values())
+    if not values or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ModelError(f"edge distances {values!r} are empty or not finite")
+    return min(values), max(values)
+
+
+def model_edge_distances(folder, parameters, code, vdd, transistor_codes):
+    """Distances of the transistor codes from the model's edges (see edge_distances)."""
+    targets = [value for value in transistor_codes.values() if isinstance(value, int)]
+    edges = code_edges(folder, parameters, code, vdd, targets + [value + 1 for value in targets])
+    return edge_distances(transistor_codes, edges)
