@@ -211,6 +211,33 @@ Model
   measure now repeats such a run with the deck's edges 0.1 ns slower, at most twice. In the second
   run five samples (tt seed 7, ss_cold seeds 2, 5, 12 and 14) ran with 2.1 ns edges, and none
   needed 2.2 ns.
+- **Model codes a code above the transistors'.** The model's codes for the eight DC inputs
+  were one above the transistors' at one to three inputs at every corner, so ``model_agreement``
+  read 1 LSB at tt, ss_cold and ff_hot (converter, model against extracted array). We placed each
+  transistor code between the model's own code edges, found with its noise off. Each such
+  distance lies from 0 to 1 LSB when the two agree, and the transistor codes lay 0.28 to 1.29 LSB
+  above the lower edge of their code at tt, 0.52 to 1.12 LSB at ss_cold and 0.64 to 1.28 LSB at
+  ff_hot. Short transients of the core with floating top plates, not kept as benches, ruled out
+  the sampling switches and the kickback. The held sample lay within 0.05 LSB of its source
+  from -0.95 to +0.95 VDD of input (tt), and the comparator's threshold after ten strobes moved by
+  +0.09, +0.06 and -0.09 mV from the comparator bench's offset at the same code (tt, ss_cold,
+  ff_hot). The missing term was the trim. The model added the offset at code 0 to the single-bit
+  weights, but at the converter's trim code 15 the offset on transistors was higher by 0.47 mV
+  (0.20 LSB) at tt, 0.39 mV (0.19 LSB) at ss_cold and 0.70 mV (0.27 LSB) at ff_hot (bisection
+  in the comparator bench's circuit). The offset bends with the square of the code, so the
+  error grows with the products of pairs of set bits. That bend predicted the offsets at codes 14
+  and 17 within 0.02 mV at ss_cold and ff_hot, and those of a mismatch sample (tt seed 2) at
+  codes 13 to 15 within 0.04 mV. The model now takes ``comparator_trim_curvature_v`` from one
+  more bisection, at code 15 at the corner (12 to 15 s of CPU). After it the distances read
+  0.08 to 1.08 LSB at tt, 0.33 to 0.94 LSB at ss_cold and 0.37 to 1.01 LSB at ff_hot, and
+  ``model_agreement`` read 1, 0 and 1 LSB (converter, model against extracted array).
+- **Model gain a few hundredths of a percent off.** What the trim term leaves is not an offset.
+  The distances fall by about 0.38 LSB across one VDD of input at tt and rise by 0.32 LSB at
+  ff_hot, a gain difference of about -0.07% and +0.06% (same runs). At tt the input at
+  -0.90 VDD lies 0.08 LSB past the model's edge, and at ff_hot the input at +0.95 VDD lies
+  0.005 LSB past it. Note that the converter compares codes from the model with its noise on, so
+  an input that close to an edge can read either code. Not fixed: no block bench measures this
+  gain yet.
 
 Run time
 --------
