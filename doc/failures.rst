@@ -236,8 +236,9 @@ Model
   ff_hot, a gain difference of about -0.07% and +0.06% (same runs). At tt the input at
   -0.90 VDD lies 0.08 LSB past the model's edge, and at ff_hot the input at +0.95 VDD lies
   0.005 LSB past it. Note that the converter compares codes from the model with its noise on, so
-  an input that close to an edge can read either code. Not fixed: no block bench measures this
-  gain yet.
+  an input that close to an edge can read either code. The DAC step deck run at ``reltol=1e-5``
+  moved the model's gain by less than 0.001% (tt), so the step deck's accuracy is not the cause.
+  Not fixed: no block bench measures this gain yet.
 
 Run time
 --------
