@@ -238,6 +238,9 @@ Model
   0.005 LSB past it. Note that the converter compares codes from the model with its noise on, so
   an input that close to an edge can read either code. The DAC step deck run at ``reltol=1e-5``
   moved the model's gain by less than 0.001% (tt), so the step deck's accuracy is not the cause.
+  The held residue half a microsecond after the droop deck sets its ideal codes agreed with the
+  model's charge equations within 0.06 LSB at tt and 0.04 LSB at ff_hot (inputs of 0.80 to 0.95
+  VDD of either sign), so the static charge sharing is not the cause either.
   Not fixed: no block bench measures this gain yet.
 
 Run time
