@@ -236,12 +236,21 @@ Model
   ff_hot, a gain difference of about -0.07% and +0.06% (same runs). At tt the input at
   -0.90 VDD lies 0.08 LSB past the model's edge, and at ff_hot the input at +0.95 VDD lies
   0.005 LSB past it. Note that the converter compares codes from the model with its noise on, so
-  an input that close to an edge can read either code. The DAC step deck run at ``reltol=1e-5``
-  moved the model's gain by less than 0.001% (tt), so the step deck's accuracy is not the cause.
-  The held residue half a microsecond after the droop deck sets its ideal codes agreed with the
-  model's charge equations within 0.06 LSB at tt and 0.04 LSB at ff_hot (inputs of 0.80 to 0.95
-  VDD of either sign), so the static charge sharing is not the cause either.
-  Not fixed: no block bench measures this gain yet.
+  an input that close to an edge can read either code. Three checks, not kept as benches, point
+  at the converter transient itself rather than a missing circuit term:
+
+  - The DAC step deck run at ``reltol=1e-5`` moved the model's gain by less than 0.001% (tt).
+  - The held residue half a microsecond after the droop deck sets its ideal codes agreed with the
+    model's charge equations within 0.06 LSB at tt and 0.04 LSB at ff_hot (inputs of 0.80 to
+    0.95 VDD of either sign).
+  - One conversion of the core with ideal bit timing at -0.90 VDD (tt) left a residue 0.14 LSB
+    above the model's at every strobe from the fourth on with a largest step of 50 ns, and
+    0.06 LSB below it with the converter deck's 0.5 us. At +0.90 VDD the 50 ns run read 0.14 LSB
+    below the model. The step alone moves the residue by about 0.2 LSB, which is the size of the
+    gain left.
+
+  Not fixed: the converter deck keeps its 0.5 us step for its run time, and no row holds the
+  model to a finer-step run.
 
 Run time
 --------
