@@ -304,6 +304,29 @@ def test_trim_curvature_refuses_missing_or_bad_figures():
         model.trim_curvature(offset, figures, code=16)
 
 
+def bisection_output(low, high, low_moved=1, high_moved=1, unsettled=0):
+    words = {"low": low, "high": high, "low_moved": low_moved, "high_moved": high_moved, "unsettled": unsettled}
+    return "".join(f"code_15_{word} = {value}\n" for word, value in words.items())
+
+
+def test_trim_curvature_measured_from_the_bisection(tmp_path, monkeypatch):
+    figures, offset = quadratic_trim(19.6e-3, -1.32e-3, 3.3e-6)
+    output = bisection_output(offset - 0.01e-3, offset + 0.01e-3)
+    monkeypatch.setattr(model.trim, "run_nudged", lambda build, folder, name: output)
+    found = model.measure_trim_curvature(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, VDD, figures)
+    assert found["comparator_trim_curvature_v"] == pytest.approx(3.3e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("output", [bisection_output(0.4e-3, 0.42e-3, high_moved=0),
+                                    bisection_output(0.4e-3, 0.42e-3, unsettled=1),
+                                    "code_15_low = 0.0004\n"])
+def test_trim_curvature_refuses_a_failed_bisection(tmp_path, monkeypatch, output):
+    figures, _ = quadratic_trim(19.6e-3, -1.32e-3, 3.3e-6)
+    monkeypatch.setattr(model.trim, "run_nudged", lambda build, folder, name: output)
+    with pytest.raises(model.ngspice.SimulationError):
+        model.measure_trim_curvature(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, VDD, figures)
+
+
 def test_model_bends_the_offset_with_the_trim_code(tmp_path):
     # Ten LSB at code 15 (140 pairs), none at code 16, which sets one bit.
     lsb = 2 * VDD / model.CODES
