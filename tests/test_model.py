@@ -259,3 +259,146 @@ def test_ideal_model_on_a_short_sine(tmp_path):
     parameters = model.write_ideal_parameters(tmp_path / "ideal.par", VDD)
     codes, _ = model.convert_sine(tmp_path, parameters, 16, VDD, conversions=256, cycles=127)
     assert spectrum.sndr_db(codes, 127) == pytest.approx(6.02 * 10 + 1.76 - 0.5, abs=1.0)
+
+
+# TRIM CURVATURE
+def quadratic_trim(zero, slope, curvature):
+    """Comparator keys and the offset at code 15 of an offset that is exactly quadratic in the code."""
+    def offset(code):
+        return zero + slope * code + curvature * code * code
+
+    figures = {"comparator_offset_zero_v": offset(0)}
+    figures |= {f"comparator_trim_weight_v_{bit}": offset(1 << bit) - offset(0) for bit in range(5)}
+    return figures, offset(15)
+
+
+@pytest.mark.parametrize("code, pairs", [(15, 140), (14, 112), (17, 32), (31, 620), (16, 0), (0, 0)])
+def test_trim_pairs(code, pairs):
+    assert model.trim_pairs(code) == pairs
+
+
+@pytest.mark.parametrize("code", [32, -1, 1.5, True, None])
+def test_trim_pairs_refuse_a_bad_code(code):
+    with pytest.raises(model.ModelError):
+        model.trim_pairs(code)
+
+
+@pytest.mark.parametrize("curvature", [3.3e-6, -5.0e-6])
+def test_trim_curvature_recovered(curvature):
+    figures, offset = quadratic_trim(19.6e-3, -1.32e-3, curvature)
+    assert model.trim_curvature(offset, figures) == pytest.approx(curvature, rel=1e-9)
+
+
+def test_trim_curvature_of_additive_bits_is_zero():
+    figures, offset = quadratic_trim(19.6e-3, -1.32e-3, 0.0)
+    assert model.trim_curvature(offset, figures) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_trim_curvature_refuses_missing_or_bad_figures():
+    figures, offset = quadratic_trim(19.6e-3, -1.32e-3, 3.3e-6)
+    with pytest.raises(model.ModelError):
+        model.trim_curvature(offset, {key: value for key, value in figures.items() if not key.endswith("_2")})
+    with pytest.raises(model.ModelError):
+        model.trim_curvature(float("nan"), figures)
+    with pytest.raises(model.ModelError, match="fewer than two bits"):
+        model.trim_curvature(offset, figures, code=16)
+
+
+def bisection_output(low, high, low_moved=1, high_moved=1, unsettled=0):
+    words = {"low": low, "high": high, "low_moved": low_moved, "high_moved": high_moved, "unsettled": unsettled}
+    return "".join(f"code_15_{word} = {value}\n" for word, value in words.items())
+
+
+def test_trim_curvature_measured_from_the_bisection(tmp_path, monkeypatch):
+    figures, offset = quadratic_trim(19.6e-3, -1.32e-3, 3.3e-6)
+    output = bisection_output(offset - 0.01e-3, offset + 0.01e-3)
+    monkeypatch.setattr(model.trim, "run_nudged", lambda build, folder, name: output)
+    found = model.measure_trim_curvature(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, VDD, figures)
+    assert found["comparator_trim_curvature_v"] == pytest.approx(3.3e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("output", [bisection_output(0.4e-3, 0.42e-3, high_moved=0),
+                                    bisection_output(0.4e-3, 0.42e-3, unsettled=1),
+                                    "code_15_low = 0.0004\n"])
+def test_trim_curvature_refuses_a_failed_bisection(tmp_path, monkeypatch, output):
+    figures, _ = quadratic_trim(19.6e-3, -1.32e-3, 3.3e-6)
+    monkeypatch.setattr(model.trim, "run_nudged", lambda build, folder, name: output)
+    with pytest.raises(model.ngspice.SimulationError):
+        model.measure_trim_curvature(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, VDD, figures)
+
+
+def test_model_bends_the_offset_with_the_trim_code(tmp_path):
+    # Ten LSB at code 15 (140 pairs), none at code 16, which sets one bit.
+    lsb = 2 * VDD / model.CODES
+    parameters = model.ideal_parameters(VDD)
+    parameters["comparator_trim_curvature_v"] = 10 * lsb / 140
+    path = model.write_parameters(tmp_path / "curved.par", parameters)
+    bent, _ = model.convert_levels(tmp_path / "bent", path, 15, list(LEVELS), VDD)
+    single, _ = model.convert_levels(tmp_path / "single", path, 16, list(LEVELS), VDD)
+    assert bent == [code - 10 for code in LEVELS.values()]
+    assert single == list(LEVELS.values())
+
+
+# CODE EDGES
+def test_edge_distances_place_each_input():
+    edges = {100: 0.100, 101: 0.102, 102: 0.104, 500: 0.500, 501: 0.503}
+    transistor = {0.1005: 100, 0.1035: 101, 0.5015: 500}
+    distances = model.edge_distances(transistor, edges)
+    assert distances[0.1005] == pytest.approx(0.25)
+    assert distances[0.1035] == pytest.approx(0.75)
+    assert distances[0.5015] == pytest.approx(0.5)
+    assert model.edge_distances({0.1035: 100}, edges)[0.1035] == pytest.approx(1.75)
+    assert model.edge_distances({0.1005: 101}, edges)[0.1005] == pytest.approx(-0.75)
+
+
+@pytest.mark.parametrize("transistor, edges", [
+    ({}, {100: 0.1, 101: 0.102}),
+    ({0.1005: 101}, {100: 0.1, 101: 0.102}),
+    ({0.1005: 100.0}, {100: 0.1, 101: 0.102}),
+    ({0.1005: None}, {100: 0.1, 101: 0.102}),
+    ({float("nan"): 100}, {100: 0.1, 101: 0.102}),
+    ({0.1005: 100}, {100: 0.102, 101: 0.1}),
+])
+def test_edge_distances_refuse_bad_inputs(transistor, edges):
+    with pytest.raises(model.ModelError):
+        model.edge_distances(transistor, edges)
+
+
+@pytest.mark.parametrize("first, second", [(-0.4, 1.3), (1.3, -0.4)])
+def test_distance_span_in_either_order(first, second):
+    assert model.distance_span({-0.9: first, 0.05: 0.5, 0.9: second}) == (-0.4, 1.3)
+
+
+@pytest.mark.parametrize("distances", [{}, {0.05: float("nan")}, {0.05: None}])
+def test_distance_span_refuses_bad_distances(distances):
+    with pytest.raises(model.ModelError):
+        model.distance_span(distances)
+
+
+def test_ideal_model_edges_and_distances(tmp_path):
+    # The ideal model's code c starts at c / 512 - 1 of VDD, and noise must not move an edge.
+    parameters = model.ideal_parameters(VDD)
+    parameters["comparator_noise_v"] = 2 * VDD / model.CODES
+    path = model.write_parameters(tmp_path / "noisy.par", parameters)
+    edges = model.code_edges(tmp_path / "edges", path, 16, VDD, [18, 537, 538])
+    for code, edge in edges.items():
+        assert edge == pytest.approx(code / 512 - 1, abs=1e-6)
+    transistor = {18.25 / 512 - 1: 18, 300.75 / 512 - 1: 301, 537.5 / 512 - 1: 536}
+    distances = model.model_edge_distances(tmp_path / "distances", path, 16, VDD, transistor)
+    assert [distances[fraction] for fraction in transistor] == pytest.approx([0.25, -0.25, 1.5], abs=1e-3)
+
+
+def test_offset_moves_the_model_edges(tmp_path):
+    lsb = 2 * VDD / model.CODES
+    parameters = model.ideal_parameters(VDD)
+    parameters["comparator_offset_zero_v"] = 0.4 * lsb
+    path = model.write_parameters(tmp_path / "offset.par", parameters)
+    edges = model.code_edges(tmp_path, path, 16, VDD, [600])
+    assert edges[600] == pytest.approx((600 + 0.4) / 512 - 1, abs=1e-6)
+
+
+@pytest.mark.parametrize("targets", [[0], [1024], [17.5], []])
+def test_code_edges_refuse_codes_without_edges(tmp_path, targets):
+    path = model.write_ideal_parameters(tmp_path / "ideal.par", VDD)
+    with pytest.raises(model.ModelError):
+        model.code_edges(tmp_path, path, 16, VDD, targets)
