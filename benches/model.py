@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from trimsar import model, ngspice, spectrum, trim  # noqa: E402
+from trimsar import comparator_parameters, model, ngspice, spectrum, trim  # noqa: E402
 
 CONVERSIONS = 2048
 CYCLES = 1019                 # about 4.98 kHz at 10 kS/s
@@ -39,7 +39,8 @@ def report(parameters, extra):
         print(f"comparator_trim_weight_{bit}_mv = {parameters[f'comparator_trim_weight_v_{bit}'] * 1e3:.4f}")
     curvature = parameters["comparator_trim_curvature_v"]
     print(f"comparator_trim_curvature_uv = {curvature * 1e6:.4f}")
-    print(f"comparator_trim_bend_mv_at_{model.CURVATURE_CODE} = {curvature * model.trim_pairs(model.CURVATURE_CODE) * 1e3:.4f}")
+    code = comparator_parameters.CURVATURE_CODE
+    print(f"comparator_trim_bend_mv_at_{code} = {curvature * comparator_parameters.trim_pairs(code) * 1e3:.4f}")
     print(f"comparator_noise_uv_estimate = {parameters['comparator_noise_v'] * 1e6:.2f}")
 
 

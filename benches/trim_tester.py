@@ -211,6 +211,7 @@ def main():
     print(f"offset_zero_mv = {measured['comparator_offset_zero_v'] * 1e3:.4f}")
     for bit in range(trim.BITS):
         print(f"trim_weight_{bit}_mv = {measured[f'comparator_trim_weight_v_{bit}'] * 1e3:.4f}")
+    print(f"trim_curvature_uv = {measured['comparator_trim_curvature_v'] * 1e6:.4f}")
     print(f"noise_estimate_uv = {measured['comparator_noise_v'] * 1e6:.1f}")
     print(f"trim_tester_cpu_s = {time.process_time() - started + sum(os.times()[2:4]):.1f}")
 

@@ -272,7 +272,8 @@ Model
   error grows with the products of pairs of set bits. That bend predicted the offsets at codes 14
   and 17 within 0.02 mV at ss_cold and ff_hot, and those of a mismatch sample (tt seed 2) at
   codes 13 to 15 within 0.04 mV. The model now takes ``comparator_trim_curvature_v`` from one
-  more bisection, at code 15 at the corner (12 to 15 s of CPU). After it the distances read
+  more bisection, at code 15 at the corner, in a window about the sum of its bits' weights in the
+  same deck as the other offsets, and the trim tester's model takes it too. After it the distances read
   0.08 to 1.08 LSB at tt, 0.33 to 0.94 LSB at ss_cold and 0.37 to 1.01 LSB at ff_hot, and
   ``model_agreement`` read 1, 0 and 1 LSB (converter, model against extracted array).
 - **Model gain a few hundredths of a percent off.** What the trim term leaves is not an offset.

@@ -104,8 +104,8 @@ def test_offset_deck_probes_each_bit_alone(bench_files):
     assert sum(line.endswith("dc = 1.2") for line in before_code_4.splitlines() if "vtrim" in line) == 1
 
 
-def measured(tmp_path, zero, weights):
-    deck = toy_deck(comparator_parameters.offset_control(VDD, stop=1e-6), zero, weights)
+def measured(tmp_path, zero, weights, curvature=0.0):
+    deck = toy_deck(comparator_parameters.offset_control(VDD, stop=1e-6), zero, weights, curvature)
     found = ngspice.values(ngspice.run(deck, tmp_path, "offsets"))
     return comparator_parameters.trim_figures({code: trim.offset_of(found, f"code_{code}")
                                                for code in comparator_parameters.PROBE_CODES}), found
@@ -149,3 +149,58 @@ def test_noise_deck_with_another_array_fails(bench_files, monkeypatch, tmp_path)
     monkeypatch.setattr(comparator_parameters, "NOISE_DECK", moved)
     with pytest.raises(ValueError, match="mid-scale"):
         comparator_parameters.noise_deck(*bench_files, 1.2, temp=27)
+
+
+# TRIM CURVATURE
+def quadratic_trim(zero, slope, curvature):
+    """Comparator keys and the offset at code 15 of an offset that is exactly quadratic in the code."""
+    def offset(code):
+        return zero + slope * code + curvature * code * code
+
+    figures = {"comparator_offset_zero_v": offset(0)}
+    figures |= {f"comparator_trim_weight_v_{bit}": offset(1 << bit) - offset(0) for bit in range(trim.BITS)}
+    return figures, offset(15)
+
+
+@pytest.mark.parametrize("code, pairs", [(15, 140), (14, 112), (17, 32), (31, 620), (16, 0), (0, 0)])
+def test_trim_pairs(code, pairs):
+    assert comparator_parameters.trim_pairs(code) == pairs
+
+
+@pytest.mark.parametrize("code", [32, -1, 1.5, True, None])
+def test_trim_pairs_refuse_a_bad_code(code):
+    with pytest.raises(ValueError):
+        comparator_parameters.trim_pairs(code)
+
+
+@pytest.mark.parametrize("curvature", [3.3e-6, -5.0e-6])
+def test_trim_curvature_recovered(curvature):
+    figures, offset = quadratic_trim(19.6e-3, -1.32e-3, curvature)
+    assert comparator_parameters.trim_curvature(offset, figures) == pytest.approx(curvature, rel=1e-9)
+
+
+def test_trim_curvature_of_additive_bits_is_zero():
+    figures, offset = quadratic_trim(19.6e-3, -1.32e-3, 0.0)
+    assert comparator_parameters.trim_curvature(offset, figures) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_trim_curvature_refuses_missing_or_bad_figures():
+    figures, offset = quadratic_trim(19.6e-3, -1.32e-3, 3.3e-6)
+    with pytest.raises(ValueError):
+        comparator_parameters.trim_curvature(offset, {key: value for key, value in figures.items()
+                                                      if not key.endswith("_2")})
+    with pytest.raises(ValueError):
+        comparator_parameters.trim_curvature(float("nan"), figures)
+    with pytest.raises(ValueError, match="fewer than two bits"):
+        comparator_parameters.trim_curvature(offset, figures, code=16)
+
+
+@pytest.mark.parametrize("curvature", [3.3e-6, -5.0e-6, 0.0])
+def test_curvature_from_the_offset_search(tmp_path, curvature):
+    # 3.3 uV a code squared bends code 15 by 0.46 mV, about the tt figure; the search at code 15
+    # must find it within its window and the resolution.
+    weights = [-1.36e-3, -2.69e-3, -5.23e-3, -10.31e-3, -20.11e-3]
+    figures, found = measured(tmp_path, 16.26e-3, weights, curvature)
+    offset = trim.offset_of(found, f"code_{comparator_parameters.CURVATURE_CODE}")
+    bent = comparator_parameters.trim_curvature(offset, figures)
+    assert bent * 140 == pytest.approx(curvature * 140, abs=trim.RESOLUTION)

@@ -12,6 +12,10 @@ TOP = 1 << (trim.BITS - 1)
 ZERO_SPAN = 12e-3                 # +- about the offset at code 0 that the estimated step predicts
 TOP_SPAN = 6e-3                   # +- about code 0 less 16 estimated steps
 BIT_SPAN = 1.5e-3                 # +- on the line between code 0 and the top bit
+# The offset bends with the square of the trim code. Code 15 sets bits 0 to 3, the most pairs of
+# set bits below mid-code, where the trims of typical silicon lie.
+CURVATURE_CODE = 15
+CURVATURE_SPAN = 1.5e-3           # +- about the sum of its bits' weights
 
 
 def centre(code):
@@ -20,6 +24,9 @@ def centre(code):
         return f"{TOP * trim.STEP_ESTIMATE:g}"
     if code == TOP:
         return f"$code_0_offset - {TOP * trim.STEP_ESTIMATE:g}"
+    if code == CURVATURE_CODE:
+        bits = [1 << bit for bit in range(trim.BITS) if code >> bit & 1]
+        return " + ".join(f"$code_{bit}_offset" for bit in bits) + f" - {len(bits) - 1} * $code_0_offset"
     return f"$code_0_offset + ($code_{TOP}_offset - $code_0_offset) * {code / TOP:g}"
 
 
@@ -29,8 +36,8 @@ def offset_control(vdd, stop=None):
     Code 0 comes first and the top bit next, and each later search starts in a window about the
     offset that those predict; a flip outside its window widens the search to the whole span."""
     lines = []
-    spans = {0: ZERO_SPAN, TOP: TOP_SPAN}
-    for code in [0, TOP] + [code for code in PROBE_CODES if code not in (0, TOP)]:
+    spans = {0: ZERO_SPAN, TOP: TOP_SPAN, CURVATURE_CODE: CURVATURE_SPAN}
+    for code in [0, TOP] + [code for code in PROBE_CODES if code not in (0, TOP)] + [CURVATURE_CODE]:
         for bit, value in zip(reversed(range(trim.BITS)), trim.bits_of(code)):
             lines.append(f"alter vtrim{bit} dc = {value * vdd:g}")
         lines += trim.bisection(f"code_{code}", vdd, spans.get(code, BIT_SPAN), centre(code), stop)
@@ -88,6 +95,30 @@ def trim_figures(offsets):
     return figures
 
 
+def trim_pairs(code):
+    """code squared less the squares of its set bits: twice the sum of 2^j 2^k over its pairs of set bits."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < trim.CODES:
+        raise ValueError(f"trim code {code!r} is outside 0 to {trim.CODES - 1}")
+    return code * code - sum(4 ** bit for bit in range(trim.BITS) if code >> bit & 1)
+
+
+def trim_curvature(offset, figures, code=CURVATURE_CODE):
+    """Curvature of the offset against the trim code, in volts a code squared, from the offset at a
+    code with two or more bits set and the weights that trim_figures gives.
+
+    Each weight is measured with its bit set alone, so it holds that bit's own share of the bend,
+    and what is left at the code grows with its pairs of set bits."""
+    pairs = trim_pairs(code)
+    if not pairs:
+        raise ValueError(f"trim code {code} has fewer than two bits set")
+    values = [offset, figures.get("comparator_offset_zero_v")]
+    values += [figures.get(f"comparator_trim_weight_v_{bit}") for bit in range(trim.BITS) if code >> bit & 1]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
+        raise ValueError(f"no finite offset and trim weights for code {code}: {values!r}")
+    return (values[0] - sum(values[1:])) / pairs
+
+
 def noise_volts(found):
     """Input-referred rms noise in volts from the printed noise_uv_estimate."""
     microvolts, = ngspice.need(found, "noise_uv_estimate")
@@ -106,8 +137,9 @@ def measure(header, netlist, folder, vdd, temp=None):
     folder = Path(folder)
     found = ngspice.values(trim.run_nudged(lambda edge: offset_deck(header, netlist, vdd, temp, edge),
                                            folder, "comparator_offsets"))
-    offsets = {code: trim.offset_of(found, f"code_{code}") for code in PROBE_CODES}
+    offsets = {code: trim.offset_of(found, f"code_{code}") for code in PROBE_CODES + [CURVATURE_CODE]}
     figures = trim_figures(offsets)
+    figures["comparator_trim_curvature_v"] = trim_curvature(offsets[CURVATURE_CODE], figures)
 
     found = ngspice.values(ngspice.run(noise_deck(header, netlist, vdd, temp), folder, "comparator_noise"))
     figures["comparator_noise_v"] = noise_volts(found)

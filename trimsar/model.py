@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from trimsar import ngspice, trim
+from trimsar import comparator_parameters, ngspice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "trimsar_model.sv"
@@ -24,13 +24,13 @@ DROOP_WINDOW_S = 10 * 100e-6 / 12  # ten clocks of hold, as the droop bench read
 SOURCE_OHMS = 10e3
 
 COMPARATOR_KEYS = ["comparator_offset_zero_v", *(f"comparator_trim_weight_v_{bit}" for bit in range(trim.BITS)),
-                   "comparator_noise_v"]
+                   "comparator_trim_curvature_v", "comparator_noise_v"]
 KEYS = ["vdd",
         *(f"weight_p_{bit}" for bit in range(BITS)), *(f"weight_n_{bit}" for bit in range(BITS)),
         "terminating_p", "terminating_n", "parasitic_p", "parasitic_n",
         "tau_low_us", "tau_mid_us", "tau_high_us", "tau_low_input_v", "tau_mid_input_v", "tau_high_input_v",
         "droop_high_lsb", "droop_high_rate", "droop_low_lsb", "droop_low_rate", "droop_window_s",
-        *COMPARATOR_KEYS, "comparator_trim_curvature_v", "noise_seed"]
+        *COMPARATOR_KEYS, "noise_seed"]
 
 
 class ModelError(RuntimeError):
@@ -49,7 +49,6 @@ def ideal_parameters(vdd, unit=1e-15):
                    "droop_high_lsb": 0.0, "droop_high_rate": 0.0, "droop_low_lsb": 0.0, "droop_low_rate": 0.0,
                    "droop_window_s": DROOP_WINDOW_S}
     parameters |= {key: 0.0 for key in COMPARATOR_KEYS}
-    parameters["comparator_trim_curvature_v"] = 0.0
     parameters["noise_seed"] = 1
     return parameters
 
@@ -334,62 +333,11 @@ def measure_droop(header, netlist, folder):
 
 
 def measure_comparator(header, netlist, folder, vdd, temp=None):
-    from trimsar import comparator_parameters
-
     found = comparator_parameters.measure(header, netlist, folder, vdd, temp=temp)
     missing = [key for key in COMPARATOR_KEYS if key not in found]
     if missing:
         raise ModelError(f"the comparator measurement gave no {', '.join(missing)}")
     return {key: float(found[key]) for key in COMPARATOR_KEYS}
-
-
-# TRIM CURVATURE
-# The offset bends with the square of the trim code. The weights of single bits, each measured
-# from code 0, already hold their own share of the bend, and what is left grows with the products
-# of pairs of set bits. Code 15 sets bits 0 to 3, the most pairs below mid-code, where the trims
-# of typical silicon lie.
-CURVATURE_CODE = 15
-
-
-def trim_pairs(code):
-    """code squared less the squares of its set bits: twice the sum of 2^j 2^k over its pairs of set bits."""
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < trim.CODES:
-        raise ModelError(f"trim code {code!r} is outside 0 to {trim.CODES - 1}")
-    return code * code - sum(4 ** bit for bit in range(trim.BITS) if code >> bit & 1)
-
-
-def trim_curvature(offset, figures, code=CURVATURE_CODE):
-    """Curvature of the offset against trim code, in volts a code squared, from the offset at a
-    code with two or more bits set and the comparator keys of the same corner."""
-    pairs = trim_pairs(code)
-    if not pairs:
-        raise ModelError(f"trim code {code} has fewer than two bits set")
-    values = [offset, figures.get("comparator_offset_zero_v")]
-    values += [figures.get(f"comparator_trim_weight_v_{bit}") for bit in range(trim.BITS) if code >> bit & 1]
-    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-               for value in values):
-        raise ModelError(f"no finite offset and trim weights for code {code}: {values!r}")
-    return (values[0] - sum(values[1:])) / pairs
-
-
-def curvature_deck(header, netlist, vdd, temp=None, edge=trim.EDGE):
-    """One bisection of the offset at CURVATURE_CODE, in the comparator bench's circuit."""
-    from benches import comparator as bench
-
-    middle = f"{vdd / 2:g}"
-    control = [".control", "set num_threads=1", "save decision",
-               *bench.bisection(f"code_{CURVATURE_CODE}", bench.SPAN, vdd), ".endc", ".end", ""]
-    return trim.circuit(header, netlist, vdd, CURVATURE_CODE, (middle, middle), temp, edge) + "\n".join(control)
-
-
-def measure_trim_curvature(header, netlist, folder, vdd, figures, temp=None):
-    """comparator_trim_curvature_v at the corner of the header, given that corner's comparator keys."""
-    from benches import comparator as bench
-
-    found = ngspice.values(trim.run_nudged(lambda edge: curvature_deck(header, netlist, vdd, temp, edge),
-                                           folder, "trim_curvature"))
-    offset = bench.offset_of(found, f"code_{CURVATURE_CODE}")
-    return {"comparator_trim_curvature_v": trim_curvature(offset, figures)}
 
 
 def measure(header, netlist, folder, vdd, report=print, noise_seed=1):
@@ -403,8 +351,7 @@ def measure(header, netlist, folder, vdd, report=print, noise_seed=1):
     steps = [("dac", lambda where: measure_dac(header, netlist, where, vdd)),
              ("sampler", lambda where: measure_sampling(header, netlist, where, vdd)),
              ("droop", lambda where: measure_droop(header, netlist, where)),
-             ("comparator", lambda where: measure_comparator(header, netlist, where, vdd)),
-             ("trim_curvature", lambda where: measure_trim_curvature(header, netlist, where, vdd, parameters))]
+             ("comparator", lambda where: measure_comparator(header, netlist, where, vdd))]
     for name, step in steps:
         started = cpu_seconds()
         found = step(folder / name)
@@ -433,7 +380,8 @@ def prepare(header, netlist, folder, vdd, notes=(), report=print, noise_seed=1):
         "weights, terminating units and parasitic: DAC step deck on the core (switches, array, comparator)",
         "time constants: the sampler deck; droop: exponential fits through the droop deck's points",
         "comparator: offsets by bisection at the corner temperature; noise is a .noise estimate",
-        f"trim curvature: offset by bisection at trim code {CURVATURE_CODE} against the bits' weights",
+        f"trim curvature: offset by bisection at trim code {comparator_parameters.CURVATURE_CODE} "
+        "against the bits' weights",
         f"trim code {code} from the search at {trim.TRIM_TEMP} C"])
     return file, code, parameters, extra
 
