@@ -4,8 +4,9 @@ Design review
 The plan was read by reviewers who had only the requirements and the plan, each working concrete
 cases through it by hand at the worst corner. Every fault they could show is listed below with
 its fix and the run that covers it. A second reading of the plan added cases 12 to 14, and the
-review of the first converter on transistors added cases 15 to 18. No limit of the
-specification was eased by any fix.
+review of the first converter on transistors added cases 15 to 18. The review of the drawn
+array, the model and the flow added cases 19 to 22. No limit of the specification was eased by
+any fix.
 
 Severity is *serious* where the case breaks a binding row or the silicon, and *minor* otherwise. A
 case whose row stays unmet is on the pending list with its best figure. Figures in the failing-case
@@ -160,3 +161,51 @@ corner.
      - None. The locked row carries its three recorded attempts as out of reach, and stays
        printed and pending with its best figure.
      - ``sampler.stress_headroom_mv`` at three corners.
+   * - 19
+     - At the preset, bit 9 and bits 8 to 0 move their bottom plates in opposite directions on one
+       edge, and on the drawn array the faster of the two lands first: ``switch_stress`` read
+       -14.66 mV at ff_hot and -20.47 mV at fast_hot_wcs on ``XMsw``, against -1.18 mV with the
+       estimated wire loads.
+     - serious
+     - The top plate floats and bits 8 to 0 hang on minimum inverters, so a bit 9 PMOS four times
+       bit 8's NMOS in current lifted the whole array with its edge. It is 1.35 um, 3.5 to 3.9
+       times bit 8's NMOS, in the schematic and the drawn driver row. Still open: after an input
+       1% from a rail, which no bench of the specification uses, the preset takes the top plate
+       35 to 55 mV outside the rails (pending, ``preset_rail_input``).
+     - ``sampler.stress_headroom_mv`` at three corners (back to the switch's own edges, row 18)
+       and at the crossings in ``make crossings``.
+   * - 20
+     - For an input just below zero the MSB decision clears bit 9 as bit 8 rises, and the top
+       plate read 1332.8 mV at ff_hot (VDD 1320 mV) and 1083.5 mV at ss_cold (VDD 1080 mV).
+       None of the specification's eight inputs lies close enough below zero to show it.
+     - serious
+     - Neither edge order holds the plate inside the rails for every input: with bit 8 first an
+       input near the low rail dips about VDD/4 below VSS (row 10 of the first review), and with
+       bit 9 first a zero input reaches VDD. The edges must land near together, and the fast bit 9
+       PMOS was the cause, as at the preset. The 1.35 um PMOS keeps the step 14 to 33 mV inside
+       VDD.
+     - ``converter`` converts four more inputs, half an LSB either side of zero and 1% from each
+       rail, for the top-plate extremes alone, and prints ``plate_headroom_mv``, held by the
+       unlocked row ``plate_headroom`` (at least 0 mV at every corner).
+   * - 21
+     - The transistor codes sat 0.12 to 0.62 LSB below the model's code edges at every corner, so
+       ``model_agreement`` was met at its bound.
+     - minor
+     - The comparator's offset bends with the square of the trim code, which the model, adding
+       single-bit weights, did not have: at the converter's trim code 15 the offset was 0.39 to
+       0.70 mV higher on transistors. Short runs of the core ruled out the sampling switches'
+       charge injection and the comparator's kickback. The model takes a curvature from one more
+       bisection, at code 15, at each corner. A gain difference of about 0.07% remains.
+     - ``converter`` prints where each transistor code lies between the model's code edges
+       (``model_edge_distance_min_lsb``, ``model_edge_distance_max_lsb``); the ``model`` bench
+       prints the curvature.
+   * - 22
+     - The CI run of commit 568e368 took 12,632 s of CPU on 8 cores, and would not finish within
+       120 minutes on two cores once new benches are added.
+     - serious
+     - The comparator decks load the inputs with the array reduced to one cap_cmim from each top
+       plate to each rail (row 16), the trim search is one deck, the offset searches start in
+       windows, the untrimmed offset is searched only at 27 C, and the leak deck integrates
+       trapezoidally over one clock. The trim tester's transistor run holds the array at the
+       preset.
+     - The CPU time of the whole CI run in the README.

@@ -129,6 +129,15 @@ DAC layout
   converter stopped at ss_cold in the isolated p-well diode of a sampling switch at each of its
   three clock edges. At 1.35 um, as at 1.5 um, both run through, so the PMOS is 1.35 um. No
   physical cause was found, and no bottom plate moves at that strobe edge.
+- **Planted thin-oxide fault lost to a timestep stop.** With the 1.35 um bit 9 PMOS, the droop
+  deck of the planted thin-oxide sampling device stopped with "timestep too small" at 550.833 us,
+  the first strobe edge of its sixth conversion, at tt (node ``xsw_p.cascode``), and the sign-off
+  counted the fault as not caught, since a run with an ngspice error gives no figure (CI run of
+  commit e877348). The same deck ran through with its edges at 2.1 ns (droop 0.0296 LSB) or with
+  the default current tolerance. The droop bench is now a command that runs the droop deck as the
+  model's droop measure does, repeated with every edge 0.1 ns slower after such a stop, at most
+  twice. The fault then read 0.0296 LSB at tt on the second attempt and 2.06 LSB at ff_hot
+  (droop, extracted array), and the unpatched deck read 0.0034 LSB at tt, as before.
 - **Analog power up from 160 to 205 nW at tt.** The Metal5 bottom plates of neighbouring rows lie
   0.3 um apart, and the extraction couples bit 9's plates to bit 8's by 340 fF and to bit 7's by
   158 fF a side. The drivers charge that coupling whenever two such bits move apart, and the

@@ -300,8 +300,13 @@ def fit_droop(points, steepest=DROOP_STEEPEST_RATE):
     return best(rate)[1], rate
 
 
-def measure_droop(header, netlist, folder):
-    """Droop fits of both signs of input, and the droop bench's own points in LSB."""
+def run_droop(header, netlist, folder):
+    """{name: value} printed by the droop deck at the corner of the header.
+
+    Under mismatch the droop deck stopped with "timestep too small" in the deep n-well diode of a
+    switch at a strobe edge in 5 of 60 samples of the linearity run, and once at a strobe edge at
+    tt with a thin-oxide sampling device. A run that stops so is repeated with every edge of the
+    deck 0.1 ns slower, at most twice."""
     text = DROOP_DECK.read_text()
     wanted = {0.95: ("d1", "d2"), 0.90: ("d3", "d4"), 0.80: ("d5", "d6")}
     for distance, (positive, negative) in wanted.items():
@@ -309,9 +314,6 @@ def measure_droop(header, netlist, folder):
             raise ModelError(f"the droop deck no longer puts its inputs at +-{distance}")
     if not math.isclose(_deck_parameter(text, "edge"), DROOP_EDGES_NS[0] * 1e-9):
         raise ModelError(f"the droop deck's edge is no longer {DROOP_EDGES_NS[0]:g} ns")
-    # Under mismatch the droop deck stopped with "timestep too small" in the deep n-well diode of a
-    # switch at a strobe edge in 5 of 60 samples of the linearity run. A run that stops so is
-    # repeated with every edge of the deck 0.1 ns slower, at most twice.
     deck = runnable(DROOP_DECK, header, netlist)
 
     def build(edge_ns):
@@ -320,8 +322,12 @@ def measure_droop(header, netlist, folder):
             raise ModelError(f"the droop deck's edge could not be set to {edge_ns:g} ns")
         return nudged
 
-    output = ngspice.run_nudged(build, DROOP_EDGES_NS, folder, "droop")
-    found = ngspice.values(output)
+    return ngspice.values(ngspice.run_nudged(build, DROOP_EDGES_NS, folder, "droop"))
+
+
+def measure_droop(header, netlist, folder):
+    """Droop fits of both signs of input, and the droop bench's own points in LSB."""
+    found = run_droop(header, netlist, folder)
     result, points = {}, {}
     for side, named in DROOP_POINTS.items():
         values = dict(zip(named.values(), ngspice.need(found, *named)))
