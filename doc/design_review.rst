@@ -195,7 +195,8 @@ corner.
        single-bit weights, did not have: at the converter's trim code 15 the offset was 0.39 to
        0.70 mV higher on transistors. Short runs of the core ruled out the sampling switches'
        charge injection and the comparator's kickback. The model takes a curvature from one more
-       bisection, at code 15, at each corner. A gain difference of about 0.07% remains.
+       bisection, at code 15, at each corner. ``model_agreement`` reads 0, 0 and 1 LSB at tt,
+       ss_cold and ff_hot, and a gain difference of about 0.07% remains.
      - ``converter`` prints where each transistor code lies between the model's code edges
        (``model_edge_distance_min_lsb``, ``model_edge_distance_max_lsb``); the ``model`` bench
        prints the curvature.
@@ -208,4 +209,4 @@ corner.
        windows, the untrimmed offset is searched only at 27 C, and the leak deck integrates
        trapezoidally over one clock. The trim tester's transistor run holds the array at the
        preset.
-     - The CPU time of the whole CI run in the README.
+     - The CPU time of the whole CI run in the README: 5,969 s for commit 5a5332c.

@@ -136,8 +136,9 @@ DAC layout
   commit e877348). The same deck ran through with its edges at 2.1 ns (droop 0.0296 LSB) or with
   the default current tolerance. The droop bench is now a command that runs the droop deck as the
   model's droop measure does, repeated with every edge 0.1 ns slower after such a stop, at most
-  twice. The fault then read 0.0296 LSB at tt on the second attempt and 2.06 LSB at ff_hot
-  (droop, extracted array), and the unpatched deck read 0.0034 LSB at tt, as before.
+  twice. The fault then read 0.0296 LSB at tt on the second attempt and 2.06 LSB at ff_hot,
+  and the unpatched deck 0.0034 LSB at tt, as before (droop, extracted array, CI run of commit
+  5a5332c).
 - **Analog power up from 160 to 205 nW at tt.** The Metal5 bottom plates of neighbouring rows lie
   0.3 um apart, and the extraction couples bit 9's plates to bit 8's by 340 fF and to bit 7's by
   158 fF a side. The drivers charge that coupling whenever two such bits move apart, and the
@@ -317,7 +318,8 @@ Run time
   ran last with workers idle. First attempt: the benches were listed longest first in the
   sign-off configuration (commit 7aa79c6). The sign-off still started the comparator runs first,
   and its CI run took 40 min 13 s and 15,590 s of CPU (spec group 1,836 s, faults 489 s), so the
-  order was restored. Not fixed: the item stays in the pending list.
+  order was restored. The benches were then made shorter (next note), and the CI run of commit
+  5a5332c took 18 min 55 s of wall time and 5,969 s of CPU on 8 cores.
 - **Comparator and trim tester runs at three and four times their CPU budget.** The plan gave a
   comparator run 20 s and a trim tester run 1 min. One comparator run took 66.5 s of CPU at
   27 C and 65.5 s at -40 and 85 C, and one trim tester run 236.6 s (tt, samples 1 to 4 at
@@ -365,7 +367,9 @@ Run time
   integration, takes other draws once the arrays draw none, and the trim tester printed 145.3
   to 156.9 uV against 147.7 to 150.4 uV before. The model bench takes the same parameters at
   each corner. At ss_cold they now cost it 20.9 s of CPU, and its SNDR reads 61.31 dB as in the
-  CI run of commit 893fb76 (model, ss_cold).
+  CI run of commit 893fb76 (model, ss_cold). In the CI run of commit 5a5332c the 80 comparator
+  runs took about 740 s (9.2 s each on average) and the 20 trim tester runs 834 s, with the
+  trim curvature's extra search in the tester's comparator parameters.
 - **Windowed offset searches that always widened.** The first windowed searches kept each
   earlier offset in an ngspice vector. Every transient opens a new plot, and ngspice rejects an
   expression of vectors from two plots ("RHS ... invalid"), so every bit's window was lost and

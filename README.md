@@ -24,60 +24,75 @@ bootstrapped sampling switches, a StrongARM comparator and an offset trim added.
 
 The datasheet (`doc/datasheet.md`) holds the ports, pin timing, transfer function and input range,
 every row with its figure, power by block, area, the model's parameters and linearity, and the
-plots. Its row table is repeated here. Every figure comes from the CI run of commit 893fb76
-(`.ci/run` on a clean clone with an empty `HOME`) unless it names another run; later commits change
-no circuit or logic, and the one that gave the benches and the model one repeat after a timestep
-failure (f21780b) printed the same figures in its own CI run. *Extracted array* is the Magic
-extraction of the drawn DAC array (capacitance only) with the switches and the comparator from their
-schematics; the sign-off report labels these rows "on the schematic", although the array in each run
-is the extraction. *Model* rows take every parameter from block simulations of the extracted array
-at the same corner.
+plots. Its row table is repeated here. Every figure comes from the CI run of commit 5a5332c
+(`.ci/run` on a clean clone with an empty `HOME`, the shared folder beside it) unless it names
+another run. *Extracted array* is the Magic extraction of the drawn DAC array (capacitance only)
+with the switches and the comparator from their schematics; the sign-off report labels these rows
+"on the schematic", although the array in each run is the extraction. *Model* rows take every
+parameter from block simulations of the extracted array at the same corner.
 
 | Row | Limit | Worst figure | At | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|---|---|
-| `codes_typical`, INL of the eight DC codes | at most 1.0 LSB | 0.66 LSB | tt | 0.66 | | | extracted array | `converter` |
-| `codes`, INL of the eight DC codes | at most 1.0 LSB | 0.66 LSB | tt | 0.66 | 0.34 | 0.00 | extracted array | `converter` |
-| `gain_error` | reported | +1.56% | ff_hot | +1.52% | +1.35% | +1.56% | extracted array | `converter` |
-| `offset` | reported | -1.00 LSB | ff_hot | -0.88 | -0.91 | -1.00 | extracted array | `converter` |
-| `power_transistors`, analog supply | at most 300 nW at tt (stretch) | 194.9 nW | tt | 194.9 | 164.0 | 304.3 | extracted array | `converter` |
+| `codes_typical`, INL of the eight DC codes | at most 1.0 LSB | 0.49 LSB | tt | 0.49 | | | extracted array | `converter` |
+| `codes`, INL of the eight DC codes | at most 1.0 LSB | 0.49 LSB | tt | 0.49 | 0.34 | 0.00 | extracted array | `converter` |
+| `gain_error` | reported | +1.56% | ff_hot | +1.47% | +1.35% | +1.56% | extracted array | `converter` |
+| `offset` | reported | -1.00 LSB | ff_hot | -0.76 | -0.91 | -1.00 | extracted array | `converter` |
+| `plate_headroom`, least distance of a top plate inside the rails while the bits are decided (own row) | at least 0 mV | 7.98 mV | ss_cold | 8.58 | 7.98 | 9.48 | extracted array | `converter` |
+| `power_transistors`, analog supply | at most 300 nW at tt (stretch) | 194.7 nW | tt | 194.7 | 164.0 | 303.6 | extracted array | `converter` |
 | `control_power` | reported | 381.3 nW | typical library | | | | routed | `flow` |
-| `power_nw` (goal), analog and control | at most 1000 nW | 576.2 nW | tt | 576.2 | | | extracted array and routed | `converter`, `flow` |
-| `sampled_value`, 10 kOhm source | at most 0.5 LSB | 0.086 LSB | ff_hot | 0.050 | 0.019 | 0.086 | extracted array | `sampler` |
-| `switch_stress`, supply less the largest terminal span | at least 0 mV | -14.66 mV | ff_hot | -1.31 | -11.17 | -14.66 | extracted array | `sampler`, **missed, out of reach, pending** |
+| `power_nw` (goal), analog and control | at most 1000 nW | 576.0 nW | tt | 576.0 | | | extracted array and routed | `converter`, `flow` |
+| `sampled_value`, 10 kOhm source | at most 0.5 LSB | 0.085 LSB | ff_hot | 0.047 | 0.021 | 0.085 | extracted array | `sampler` |
+| `switch_stress`, supply less the largest terminal span | at least 0 mV | -1.77 mV | ss_cold | -1.26 | -1.77 | -1.60 | extracted array | `sampler`, **missed, out of reach, pending** |
 | `droop`, 2.5% and 5% from either rail | at most 1.0 LSB | 0.031 LSB | ff_hot | 0.003 | 0.009 | 0.031 | extracted array | `droop` |
-| `offset_trimmed`, 20 samples, -40, 27 and 85 C | at most 4.0 mV | 2.21 mV | tt, 85 C, sample 12 | 1.82 at -40 C, 1.19 at 27 C, 2.21 at 85 C | | | schematic | `comparator` |
-| `offset_untrimmed`, 20 samples at 27 C | reported | 6.00 mV | tt, sample 10 | mean -1.60, sigma 2.69 | | | schematic | `comparator` |
+| `offset_trimmed`, 20 samples, -40, 27 and 85 C | at most 4.0 mV | 2.23 mV | tt, 85 C, sample 12 | 1.85 at -40 C, 1.20 at 27 C, 2.23 at 85 C | | | schematic | `comparator` |
+| `offset_untrimmed`, 20 samples at 27 C | reported | 6.01 mV | tt, sample 10 | mean -1.61, sigma 2.69 | | | schematic | `comparator` |
 | `comparator_noise`, a .noise estimate | reported | 180 uV | ff_hot | 146 | 118 | 180 | schematic | `comparator_noise` |
-| `sndr`, sine near Nyquist at -0.5 dBFS | at least 55 dB | 61.28 dB | tt | 61.28 | 61.31 | 61.28 | model | `model` |
-| `sndr_stretch` | at least 58 dB (stretch) | 61.28 dB | tt | 61.28 | 61.31 | 61.28 | model | `model` |
-| `model_agreement`, worst code difference on the eight DC inputs | at most 1 LSB | 1 LSB | every corner | 1 | 1 | 1 | model against extracted array | `converter` |
+| `sndr`, sine near Nyquist at -0.5 dBFS | at least 55 dB | 61.33 dB | ff_hot | 61.48 | 61.52 | 61.33 | model | `model` |
+| `sndr_stretch` | at least 58 dB (stretch) | 61.33 dB | ff_hot | 61.48 | 61.52 | 61.33 | model | `model` |
+| `model_agreement`, worst code difference on the eight DC inputs | at most 1 LSB | 1 LSB | ff_hot | 0 | 0 | 1 | model against extracted array | `converter` |
 | `trim_tester_transistors`, 20 samples | at most 1 code | 0 codes | tt | 0 in every sample | | | schematic comparator through d_cosim | `trim_tester` |
-| `trim_tester_model`, 20 samples | at most 1 code | 1 code | tt, sample 4 | 0 in 13 samples, 1 in 7 | | | model | `trim_tester` |
+| `trim_tester_model`, 20 samples | at most 1 code | 1 code | tt, sample 2 | 0 in 11 samples, 1 in 9 | | | model | `trim_tester` |
 | `logic_bench` | 0 failures | 0 of 1,035 conversions | | | | | RTL | `logic` |
 | `logic_reset` | 0 unknown outputs | 0 | | | | | RTL | `logic` |
 | `flow_routing` | 0 violations | 0 | | | | | routed | `flow` |
 | `setup_slack`, slow and fast libraries, 5% derate | at least 0 ns | 2165.021 ns | slow library | | | | routed | `flow` |
 | `hold_slack`, slow and fast libraries, 5% derate | at least 0 ns | 0.164 ns | fast library | | | | routed | `flow` |
-| `dnl_msb`, mean +- 3 sigma of 20 samples | within +-0.5 LSB | -0.35 LSB | tt | -0.35 to +0.27 | | | extracted array | `dac` (`sar_dac.toml`) |
+| `dnl_msb`, mean +- 3 sigma of 20 samples | within +-0.5 LSB | -0.38 LSB | tt | -0.38 to +0.36 | | | extracted array | `dac` (`sar_dac.toml`) |
 
-`switch_stress` is the one row missed, on `signoff/pending` as out of reach with its three
-recorded attempts in the design failures notes. The sign-off of the macro therefore ends SIGNOFF
-OPEN, and that of the drawn array SIGNOFF PASS. All four planted faults (`tests/faults/`) are
-caught.
+`switch_stress` is the one locked row missed. The sign-off reads its three recorded attempts and
+prints it as unmet and out of reach, and it stands on `signoff/pending` with its best figure, so
+the sign-off of the macro ends SIGNOFF OPEN, and that of the drawn array SIGNOFF PASS. All four
+planted faults (`tests/faults/`) are caught. `plate_headroom` is a row of our own, outside the
+locked limits.
+
+The bit 9 driver's PMOS is 1.35 um wide (it was 1.5 um). The wider device lifted the whole floating
+array with its edge, because bits 8 to 0 hang on minimum inverters, so a top plate passed VDD by
+about 13 mV at the MSB step of an input just below zero and by up to 20 mV at the preset
+(`switch_stress` read -14.66 mV at ff_hot). In converter runs of the same circuit made while the driver was
+sized, the MSB step of an input half an LSB below zero stayed 14.1 mV (ff_hot) to 32.7 mV (tt)
+inside VDD (extracted array), and the least headroom comes from the inputs 1% from a rail, which the converter bench converts for the
+top-plate extremes alone, with those half an LSB either side of zero. After an input 1% from a
+rail the preset still takes a top plate 35 to 55 mV outside the rails before the sampling switch
+closes (a short deck of the core, not a bench); this is on the pending list.
 
 Codes of the eight DC inputs at tt after the trim search (trim code 15), from the `converter`
-bench of the same run, on transistors and on the model with the run's own parameters:
+bench of the same run, on transistors and on the model with the run's own parameters, and where
+each input lies between the model's two code edges of the transistor code (0 to 1 LSB where the
+two agree):
 
 | Differential input (fraction of VDD) | -0.95 | -0.90 | -0.55 | -0.15 | +0.05 | +0.40 | +0.90 | +0.95 |
 |---|---|---|---|---|---|---|---|---|
-| Code, transistors | 18 | 43 | 225 | 433 | 537 | 719 | 979 | 1005 |
-| Code, model | 18 | 44 | 226 | 434 | 537 | 719 | 979 | 1005 |
+| Code, transistors | 18 | 44 | 225 | 433 | 537 | 719 | 979 | 1005 |
+| Code, model | 18 | 44 | 225 | 433 | 537 | 719 | 979 | 1005 |
+| Distance from the model's lower edge (LSB) | 0.07 | 0.07 | 0.95 | 0.79 | 0.69 | 0.57 | 0.39 | 0.39 |
 
 The eight inputs lie on a 0.05 VDD grid, and a gain of 520 codes a VDD maps that grid onto whole
 codes, so their INL says only that they fall near one line. The full linearity comes from the
-model (`make linearity`, in the datasheet). The transistor codes sit 0.12 to 0.62 LSB below the
-model's code edges at every corner, so `model_agreement` is met at its bound of 1 LSB with no
-margin.
+model (`make linearity`, in the datasheet). The distances span 0.07 to 0.95 LSB at tt, 0.33 to
+0.93 LSB at ss_cold and 0.39 to 1.03 LSB at ff_hot, where the +0.95 VDD input lies 0.03 LSB past
+the model's edge. Before the model took the bend of the comparator offset with the trim code, the
+transistor codes sat 0.12 to 0.62 LSB below the model's edges at every corner. What is left is a
+gain difference of about 0.07% that no block bench measures yet (see the design failures notes).
 
 ### Drawn array
 
@@ -98,10 +113,11 @@ The picture is written by `doc/plot_layout.py` from the GDS that `make layout` b
 | Extracted wiring capacitance, all nets | 2,905 fF |
 | Top-plate capacitance to ground, P and N | 53.7 to 53.9 fF each, within 0.14 fF of each other |
 | Differential input at which the codes reach 0 and 1023 (bench load of 20 fF a side for the switch and comparator) | +-0.988 VDD |
-| DNL at the MSB, nominal | -0.004 to +0.007 LSB at tt, ss_cold, ff_hot and the five crossings |
+| DNL at the MSB, nominal | -0.004 to +0.007 LSB at tt, ss_cold, ff_hot and the five crossings (with the 1.5 um bit 9 PMOS) |
 
-The top-plate figures and the input range come from the `dac` bench at tt over its 20 samples,
-and the nominal DNL from the same bench in `make crossings` (both extracted). The parasitic is
+The top-plate figures and the input range come from the `dac` bench at tt over its 20 samples in
+the CI run of commit 5a5332c, and the nominal DNL from the same bench in the last `make crossings`,
+which ran before bit 9's PMOS was narrowed to 1.35 um and was not repeated (both extracted). The parasitic is
 0.8% of the array against the 2% budget.
 
 `signoff run signoff/sar_dac.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an
@@ -110,32 +126,24 @@ LVS match of 2,092 devices and 24 ports, and `dnl_msb` met on the extraction. Ou
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit 893fb76 with an empty `HOME` took 39 min 55 s of wall
-time and 15,106 s of CPU (15,002 s user, 105 s system) on 8 cores. That misses the 30 minutes that
-CI aims at, and it is listed as unmet in `signoff/pending`; a second run, of commit 7aa79c6, which
-only listed the benches longest first (the sign-off kept its own start order, and the order was
-restored after it), took 40 min 13 s and 15,590 s of CPU with the same figures. A third, of commit
-f21780b in a clone with no shared folder beside it (so the lock check had nothing to compare), took
-34 min 33 s and 13,182 s of CPU (spec group 1,546 s, the converter's three faults 458 s and the
-array's 28 s) with the same figures again, and a fourth, of commit 6ca6eff (docs only after f21780b)
-in the same kind of clone, took 30 min 31 s and 11,641 s of CPU (spec group 1,362 s, the converter's
-faults 406 s), still with the same figures; the machine's speed varied between the runs. In the run
-of 893fb76 the sign-off's spec group took 1,753 s and the four planted faults 593 s (560 s for the
-three of the converter, 33 s for the one of the array). There one `converter` bench took 583 s of
-CPU at tt, 610 s at ss_cold and 538 s at ff_hot, one `model` bench 247 s at tt (of which its block
-simulations 238 s and the 2,048 conversions 9.3 s), the `trim_tester` bench 4,713 s over its 20
-samples, one of the 80 runs of the `comparator` bench about 60 s, and the stock flow 86 s of CPU (80
-s wall, 2 cores).
+The whole `.ci/run` on a clean clone of commit 5a5332c, with the shared folder beside it and an
+empty `HOME`, took 18 min 55 s of wall time and 5,969 s of CPU (5,897 s user, 71 s system) on 8
+cores, against the 8,000 s that lets it finish within 120 minutes on two cores. The sign-off's spec
+group took 648 s of wall time and its three converter faults 399 s; the drawn array's checks took
+under a minute. In that run one `converter` bench took 565 s of CPU at tt, 644 s at ss_cold and
+548 s at ff_hot, one `model` bench 176, 179 and 169 s, the 20 runs of the `trim_tester` bench
+834 s in all (37 to 50 s each), the 80 runs of the `comparator` bench about 740 s (9.2 s each on
+average, from their run folders' times), and the stock flow 83 s.
 
-The CI run of commit fdbc922, whose sources differ from these only in the droop fit and the power
-split, took 25 min 44 s of wall time and 9,973 s of CPU on an earlier machine and printed the same
-figures; there a `converter` bench took 387 s of CPU at tt and the `trim_tester` bench 3,091 s. The
-later machine is slower on one core: `make power-blocks` alone took 315 s of CPU on it (5 min 15 s
-wall) against 235 s on the earlier one, so each ngspice run there takes about 1.3 to 1.5 times as
-long. In the runs of 893fb76 and 7aa79c6 each configuration's lock check passed, 2 of 2 items. The
-drc check of the drawn array takes 14.0 s of wall time (19.7 s of CPU), lvs 2.7 s and pex 2.4 s (one
-run each, 2 cores, measured on the earlier machine). `make linearity` took 16,550 s of CPU and about
-40 minutes of wall time on 7 cores of the earlier machine.
+The CI run of commit 568e368 had taken 32 min 52 s and 12,632 s of CPU, most of it the comparator
+bench (about 65 s a run) and the trim tester (about 235 s a run). Two thirds of each comparator
+deck went into the 2,048 cap_cmim units of the extracted array. The comparator decks now load the
+inputs with the array reduced to one cap_cmim from each top plate to each rail, checked against the
+full array at the start of every trim search, and the searches are shorter (see the design
+failures notes, Run time). An earlier run, of commit e877348, in which the droop deck still ran without its repeat after a
+timestep stop, failed when a planted fault's droop deck gave no figure, after 6,263 s of CPU. The drc check of the
+drawn array took 7 s of wall time in the CI run, lvs 2 s and pex 2 s. `make linearity` took
+16,550 s of CPU and about 40 minutes of wall time on 7 cores of an earlier machine.
 
 ## Ports
 

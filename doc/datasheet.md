@@ -52,21 +52,19 @@ The code is
 with the gain g = (C_array + C_top) / C_array, where C_array is the 1024 units of one side and
 C_top every other capacitance on its top plate (switch, comparator, wiring). The top plate is
 sampled, so C_top holds the input but does not take part in the DAC's steps, and g is above one.
-The `model` bench at tt measures 6.76 fF a unit (6.91 pF a side) and 102.8 fF of C_top a side on the extracted
+The `model` bench at tt measures 6.75 fF a unit (6.91 pF a side) and 102.8 fF of C_top a side on the extracted
 array, so g = 1.0149 and the codes reach 0 and 1023 at a differential input of +-0.983 VDD. The
 `converter` bench measures a gain error of +1.35 to +1.56% over the three corners (best-fit line of
 the eight DC inputs), the same within its 0.2% resolution. The usable input range before
 clipping is therefore +-0.98 VDD, and the specification's inputs 2.5% from a rail (+-0.95 VDD)
-lie inside it. The offset of the best-fit line is -0.88 LSB at tt (-1.00 to -0.88 LSB over the
+lie inside it. The offset of the best-fit line is -0.76 LSB at tt (-1.00 to -0.76 LSB over the
 corners), about the half LSB of the floor and the comparator's residue after trim.
 
 ## Results
 
 Every figure in this section, unless it names another run, was printed by the CI run of commit
-893fb76: `.ci/run` on a clean clone with an empty `HOME`, which runs `signoff run
-signoff/trimsar.toml` and `signoff run signoff/sar_dac.toml`. Later commits change no circuit or
-logic; the one that gave the benches and the model one repeat after a timestep failure (f21780b)
-printed the same figures in its own CI run. The view column says what each bench simulates:
+5a5332c: `.ci/run` on a clean clone with an empty `HOME`, which runs `signoff run
+signoff/trimsar.toml` and `signoff run signoff/sar_dac.toml`. The view column says what each bench simulates:
 
 - *extracted array*: the DAC array from the Magic extraction of its layout (capacitance only),
   with the sampling switches and the comparator from their schematics;
@@ -80,45 +78,55 @@ fast at 1.32 V and 85 C, with the specification's capacitor and resistor corners
 
 | Row | Limit | Worst figure | At | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|---|---|
-| `codes_typical`, INL of the eight DC codes | at most 1.0 LSB | 0.66 LSB | tt | 0.66 | | | extracted array | `converter` |
-| `codes`, INL of the eight DC codes | at most 1.0 LSB | 0.66 LSB | tt | 0.66 | 0.34 | 0.00 | extracted array | `converter` |
-| `gain_error` | reported | +1.56% | ff_hot | +1.52% | +1.35% | +1.56% | extracted array | `converter` |
-| `offset` | reported | -1.00 LSB | ff_hot | -0.88 | -0.91 | -1.00 | extracted array | `converter` |
-| `power_transistors`, analog supply | at most 300 nW at tt (stretch) | 194.9 nW | tt | 194.9 | 164.0 | 304.3 | extracted array | `converter` |
+| `codes_typical`, INL of the eight DC codes | at most 1.0 LSB | 0.49 LSB | tt | 0.49 | | | extracted array | `converter` |
+| `codes`, INL of the eight DC codes | at most 1.0 LSB | 0.49 LSB | tt | 0.49 | 0.34 | 0.00 | extracted array | `converter` |
+| `gain_error` | reported | +1.56% | ff_hot | +1.47% | +1.35% | +1.56% | extracted array | `converter` |
+| `offset` | reported | -1.00 LSB | ff_hot | -0.76 | -0.91 | -1.00 | extracted array | `converter` |
+| `plate_headroom`, least distance of a top plate inside the rails while the bits are decided (own row) | at least 0 mV | 7.98 mV | ss_cold | 8.58 | 7.98 | 9.48 | extracted array | `converter` |
+| `power_transistors`, analog supply | at most 300 nW at tt (stretch) | 194.7 nW | tt | 194.7 | 164.0 | 303.6 | extracted array | `converter` |
 | `control_power` | reported | 381.3 nW | typical library | | | | routed | `flow` |
-| `power_nw` (goal), analog and control | at most 1000 nW | 576.2 nW | tt | 576.2 | | | extracted array and routed | `converter`, `flow` |
-| `sampled_value`, 10 kOhm source | at most 0.5 LSB | 0.086 LSB | ff_hot | 0.050 | 0.019 | 0.086 | extracted array | `sampler` |
-| `switch_stress`, supply less the largest terminal span | at least 0 mV | -14.66 mV | ff_hot | -1.31 | -11.17 | -14.66 | extracted array | `sampler`, **missed, out of reach, pending** |
+| `power_nw` (goal), analog and control | at most 1000 nW | 576.0 nW | tt | 576.0 | | | extracted array and routed | `converter`, `flow` |
+| `sampled_value`, 10 kOhm source | at most 0.5 LSB | 0.085 LSB | ff_hot | 0.047 | 0.021 | 0.085 | extracted array | `sampler` |
+| `switch_stress`, supply less the largest terminal span | at least 0 mV | -1.77 mV | ss_cold | -1.26 | -1.77 | -1.60 | extracted array | `sampler`, **missed, out of reach, pending** |
 | `droop`, 2.5% and 5% from either rail | at most 1.0 LSB | 0.031 LSB | ff_hot | 0.003 | 0.009 | 0.031 | extracted array | `droop` |
-| `offset_trimmed`, 20 samples, -40, 27 and 85 C | at most 4.0 mV | 2.21 mV | tt, 85 C, sample 12 | 1.82 at -40 C, 1.19 at 27 C, 2.21 at 85 C | | | schematic | `comparator` |
-| `offset_untrimmed`, 20 samples at 27 C | reported | 6.00 mV | tt, sample 10 | mean -1.60, sigma 2.69 | | | schematic | `comparator` |
+| `offset_trimmed`, 20 samples, -40, 27 and 85 C | at most 4.0 mV | 2.23 mV | tt, 85 C, sample 12 | 1.85 at -40 C, 1.20 at 27 C, 2.23 at 85 C | | | schematic | `comparator` |
+| `offset_untrimmed`, 20 samples at 27 C | reported | 6.01 mV | tt, sample 10 | mean -1.61, sigma 2.69 | | | schematic | `comparator` |
 | `comparator_noise`, a .noise estimate | reported | 180 uV | ff_hot | 146 | 118 | 180 | schematic | `comparator_noise` |
-| `sndr`, sine near Nyquist at -0.5 dBFS | at least 55 dB | 61.28 dB | tt | 61.28 | 61.31 | 61.28 | model | `model` |
-| `sndr_stretch` | at least 58 dB (stretch) | 61.28 dB | tt | 61.28 | 61.31 | 61.28 | model | `model` |
-| `model_agreement`, worst code difference on the eight DC inputs | at most 1 LSB | 1 LSB | every corner | 1 | 1 | 1 | model against extracted array | `converter` |
+| `sndr`, sine near Nyquist at -0.5 dBFS | at least 55 dB | 61.33 dB | ff_hot | 61.48 | 61.52 | 61.33 | model | `model` |
+| `sndr_stretch` | at least 58 dB (stretch) | 61.33 dB | ff_hot | 61.48 | 61.52 | 61.33 | model | `model` |
+| `model_agreement`, worst code difference on the eight DC inputs | at most 1 LSB | 1 LSB | ff_hot | 0 | 0 | 1 | model against extracted array | `converter` |
 | `trim_tester_transistors`, 20 samples | at most 1 code | 0 codes | tt | 0 in every sample | | | schematic comparator through d_cosim | `trim_tester` |
-| `trim_tester_model`, 20 samples | at most 1 code | 1 code | tt, sample 4 | 0 in 13 samples, 1 in 7 | | | model | `trim_tester` |
+| `trim_tester_model`, 20 samples | at most 1 code | 1 code | tt, sample 2 | 0 in 11 samples, 1 in 9 | | | model | `trim_tester` |
 | `logic_bench` | 0 failures | 0 of 1,035 conversions | | | | | RTL | `logic` |
 | `logic_reset` | 0 unknown outputs | 0 | | | | | RTL | `logic` |
 | `flow_routing` | 0 violations | 0 | | | | | routed | `flow` |
 | `setup_slack`, slow and fast libraries, 5% derate | at least 0 ns | 2165.021 ns | slow library | | | | routed | `flow` |
 | `hold_slack`, slow and fast libraries, 5% derate | at least 0 ns | 0.164 ns | fast library | | | | routed | `flow` |
-| `dnl_msb`, mean +- 3 sigma of 20 samples | within +-0.5 LSB | -0.35 LSB | tt | -0.35 to +0.27 | | | extracted array | `dac` (`sar_dac.toml`) |
+| `dnl_msb`, mean +- 3 sigma of 20 samples | within +-0.5 LSB | -0.38 LSB | tt | -0.38 to +0.36 | | | extracted array | `dac` (`sar_dac.toml`) |
 
 The flow's other library gives a setup slack of 2165.772 ns (fast) and a hold slack of 0.397 ns
 (slow). `signoff run signoff/sar_dac.toml` also passes the kit's DRC deck with no violation, LVS
 with 2,092 devices and 24 ports matched, and the extraction (2,905 fF of wiring). All four planted
 faults are caught in the same run: the sampling device on thin oxide by `droop` (2.06 LSB at
-ff_hot), a bit 8 unit wired to bit 9 by `dnl_msb` (2.26 LSB), the comparator's input pair drawn
+ff_hot), a bit 8 unit wired to bit 9 by `dnl_msb` (2.36 LSB), the comparator's input pair drawn
 ten times wide by `sndr` (48.5 dB at ff_hot), and the decision written into the bit below by
 `logic_bench` (2,054 failures).
 
-`switch_stress` is the one row missed. It stands on the pending list as out of reach after three
-recorded attempts (see the design failures notes): the MSB preset lifts a top plate 1 to 15 mV past
-VDD before the boosted gate of the sampling device rises, and a CMOS node kicked by its own logic
-edges passes its rail by some millivolts in every design tried. The sign-off report prints the row
-as an error, because signoff reads each of the three recorded attempts in the locked limits as
-the name of a file and finds none; the row is on the pending list, so the run ends SIGNOFF OPEN.
+`switch_stress` is the one locked row missed. The sign-off reads its three recorded attempts and
+prints it as unmet and out of reach, and it stands on the pending list with its best figure, so the
+run ends SIGNOFF OPEN. What is left is the switch's own logic edges, which kick a node about 1 to
+2 mV past its rail while a device on it holds the other rail (worst on `XMar` and `XMcas`). With
+bit 9's PMOS at 1.5 um the preset had lifted a top plate up to 15 mV past VDD before the boosted
+gate rose (-14.66 mV at ff_hot in the CI run of commit 893fb76); at 1.35 um it no longer lifts the
+array with its edge.
+
+`plate_headroom` is a row of our own, outside the locked limits: the least distance of either top
+plate inside the rails from the end of sampling to the next preset, over the eight inputs, the
+two at +-0.5 VDD, two 1% from each rail and two half an LSB either side of zero. The last four are
+converted for the top-plate extremes alone. The inputs 1% from a rail set the figure, since their
+plates sit about 12 mV from the rail and the MSB step moves them 3 to 4 mV nearer. The preset after
+such an input still takes a top plate 35 to 55 mV outside the rails before the sampling switch
+closes (short deck of the core on the extracted array, not a bench), which is on the pending list.
 
 Other figures of the same runs:
 
@@ -126,19 +134,25 @@ Other figures of the same runs:
 |---|---|---|---|---|
 | Trim code found at 27 C | 15 | 15 | 15 | `converter` |
 | Codes at +0.5 and -0.5 VDD | 771, 251 | 771, 252 | 771, 251 | `converter` |
-| Top plates while the bits are decided | 27 to 1172 mV | 24 to 1054 mV | 29 to 1290 mV | `converter` |
-| First sample after reset, from discharged boost capacitors | 0.024 LSB | 0.005 LSB | 0.078 LSB | `sampler` |
-| Sampling time constant at low, middle and high input | 0.140, 0.144, 0.146 us | 0.162, 0.174, 0.183 us | 0.124, 0.126, 0.128 us | `sampler` |
+| Codes at +0.98 and -0.98 VDD | 1020, 2 | 1020, 3 | 1021, 1 | `converter` |
+| Codes at +0.5 and -0.5 LSB | 512, 511 | 512, 511 | 512, 511 | `converter` |
+| Top plates while the bits are decided | 8.6 to 1190.1 mV | 8.0 to 1070.7 mV | 9.5 to 1309.6 mV | `converter` |
+| Model's code edges about the eight transistor codes | 0.07 to 0.95 LSB | 0.33 to 0.93 LSB | 0.39 to 1.03 LSB | `converter` |
+| First sample after reset, from discharged boost capacitors | 0.026 LSB | 0.007 LSB | 0.082 LSB | `sampler` |
+| Sampling time constant at low, middle and high input | 0.140, 0.143, 0.146 us | 0.162, 0.174, 0.184 us | 0.124, 0.126, 0.128 us | `sampler` |
 | Switch on-resistance, worst | 9.3 kOhm | 12.4 kOhm | 8.3 kOhm | `sampler` |
 | Comparator input pair current and gm/Id | 347 nA, 35.5 | 13.7 nA, 69.2 | 721 nA, 27.3 | `comparator_noise` |
 | Comparator integration time before the latch | 54 ns | 1165 ns | 25 ns | `comparator_noise` |
-| ENOB of the model near Nyquist | 9.89 | 9.89 | 9.89 | `model` |
+| ENOB of the model near Nyquist | 9.92 | 9.93 | 9.90 | `model` |
 
-The comparator bench reads 4.4 to 7.1 pA drawn from either input over its 20 samples at -40, 27
-and 85 C. Of the seven samples where the tester's search on the model lands one code from the
-bench's search, four come from the model's comparator noise at the decision, and three from the
-transistor trim being 0.23 to 0.47 mV away from the sum of its bit weights, which the model takes
-as additive.
+The comparator bench reads 0.26 to 1.70 pA drawn from either input over its 20 samples at -40, 27
+and 85 C. Its leak deck integrates trapezoidally over one clock, and a 100 GOhm leak planted on a
+comparator pin reads within 0.75 pA (design failures notes); the earlier Gear deck read 4.4 to
+7.1 pA, most of it a numerical remainder of the kickback. The tester's search on the model lands
+one code from the bench's search in 9 of the 20 samples, against 7 before the model took the bend
+of the offset with the trim code. In the one sample followed through (sample 2), the model's
+offset at the code in question lay within two noise sigmas of zero, so its noisy decision could
+flip where the noiseless bench search did not; the other samples were not followed through.
 
 ### Linearity of the model
 
@@ -225,29 +239,34 @@ transistor benches (extracted array), and none is shared between benches.
 | `tau_low_us`, `tau_mid_us`, `tau_high_us` | sampling time constant near each rail and at mid-supply, with a 10 kOhm source | the `sampler` deck |
 | `droop_*` | exponential fit of droop against input | the `droop` deck at 2.5%, 5% and 10% from each rail |
 | `comparator_offset_zero_v`, `comparator_trim_weight_v_k` | offset at trim code 0 and the step of each trim bit | bisection on the transistor comparator |
+| `comparator_trim_curvature_v` | bend of the offset with the square of the trim code, beyond the sum of the single-bit steps | bisection at trim code 15 against the sum of its bits' steps |
 | `comparator_noise_v` | input-referred noise, a .noise estimate | the `comparator_noise` deck |
 
 The comparator noise is drawn from a Gaussian with a fixed seed. ngspice has no periodic noise
 analysis, so the noise is an estimate from `.noise` and is labelled as one.
 
-The parameters of the CI run of 893fb76 (`model` bench, extracted array), as the model read them:
+The parameters of the CI run of 5a5332c (`model` bench, extracted array), as the model read them:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Unit weight, P and N | 6.758, 6.756 fF | 7.354, 7.350 fF | 6.156, 6.160 fF |
-| Bit 9 against 512 units, P and N | 0.9985, 0.9984 | 0.9987, 0.9986 | 0.9994, 0.9975 |
+| Unit weight, P and N | 6.748, 6.745 fF | 7.344, 7.340 fF | 6.151, 6.146 fF |
+| Bit 9 against 512 units, P and N | 1.0000, 1.0000 | 1.0000, 1.0000 | 1.0001, 0.9999 |
 | Other top-plate capacitance, P and N | 102.8, 102.9 fF | 103.3, 103.1 fF | 103.3, 101.9 fF |
 | Gain g of the transfer function | 1.0149 | 1.0137 | 1.0164 |
-| Sampling time constant at low, middle and high input | 0.140, 0.144, 0.146 us | 0.162, 0.174, 0.183 us | 0.124, 0.126, 0.128 us |
-| Droop over a conversion near the low and high rail | +0.004, -0.002 LSB | +0.006, -0.010 LSB | +0.024, -0.032 LSB |
-| Comparator offset at trim code 0 | +19.59 mV | +14.59 mV | +23.69 mV |
-| Trim bit weights, bit 0 to bit 4 | -1.33, -2.62, -5.23, -10.27, -20.20 mV | -1.02, -1.99, -3.87, -7.66, -15.04 mV | -1.64, -3.20, -6.33, -12.42, -24.34 mV |
+| Sampling time constant at low, middle and high input | 0.140, 0.143, 0.146 us | 0.162, 0.174, 0.184 us | 0.124, 0.126, 0.128 us |
+| Droop over a conversion near the low and high rail | +0.004, -0.002 LSB | +0.007, -0.011 LSB | +0.024, -0.032 LSB |
+| Comparator offset at trim code 0 | +19.59 mV | +14.62 mV | +23.62 mV |
+| Trim bit weights, bit 0 to bit 4 | -1.33, -2.64, -5.21, -10.31, -20.20 mV | -1.06, -1.96, -3.94, -7.66, -15.09 mV | -1.59, -3.20, -6.28, -12.40, -24.28 mV |
+| Trim curvature, and its bend at code 15 | 3.85 uV, +0.54 mV | 3.18 uV, +0.45 mV | 4.18 uV, +0.59 mV |
 | Trim code from the search at 27 C | 15 | 15 | 15 |
-| Comparator noise, a .noise estimate | 146 uV | 118 uV | 180 uV |
+| Comparator noise, a .noise estimate | 146 uV | 118 uV | 178 uV |
+
+The trim curvature is in volts a code squared, and the bend at a code is the curvature times the
+code's square less the squares of its set bits (140 at code 15).
 
 An LSB is 2 VDD / 1024, 2.34 mV at 1.2 V. The comparator noise, 146 uV or 0.06 LSB rms at tt,
 adds little to the quantisation noise of 0.29 LSB rms: an ideal 10-bit quantizer gives 61.5 dB at
--0.5 dBFS, and the model 61.3 dB at every corner.
+-0.5 dBFS, and the model 61.3 to 61.5 dB at the three corners.
 
 ## Plots
 
@@ -259,12 +278,12 @@ adds little to the quantisation noise of 0.29 LSB rms: an ideal 10-bit quantizer
 
 Comparator input offset of the 20 mismatch samples at tt: untrimmed at 27 C, and with the trim
 code of the search at 27 C held at -40, 27 and 85 C; the dashed lines are the 4 mV limit of
-`offset_trimmed` (schematic, `comparator` bench of the CI run of 893fb76).
+`offset_trimmed` (schematic, `comparator` bench of the CI run of 5a5332c).
 
 ![Model spectrum near Nyquist](figures/model_spectrum_tt.png)
 
 Spectrum of 2,048 model conversions of a sine of 1,019 cycles (4.98 kHz) at -0.5 dBFS, at tt
-(model, `model` bench of the CI run of 893fb76).
+(model, `model` bench of the CI run of 5a5332c).
 
 ![Model INL and DNL over 20 samples](figures/model_linearity_tt.png)
 
