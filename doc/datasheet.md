@@ -184,18 +184,19 @@ All at 10 kS/s (120 kHz clock), typical corner, 1.2 V, 27 C.
 | Sampling switches, both, with their boost circuits | 15.0 nW | extracted array | `make power-blocks` |
 | DAC drivers, with the charge of the array | 160.3 nW | extracted array | `make power-blocks` |
 | Comparator with its trim | 19.4 nW | extracted array | `make power-blocks` |
-| Analog total | 194.8 nW (194.9 nW in the CI run's `converter` bench) | extracted array | `make power-blocks` |
+| Analog total | 194.7 nW (194.7 nW in the CI run's `converter` bench) | extracted array | `make power-blocks` |
 | Control logic, sequential (28 flip-flops) | 235.3 nW | routed, typical library | CI run, `flow` |
 | Control logic, combinational | 95.6 nW | routed, typical library | CI run, `flow` |
 | Control logic, clock tree | 50.3 nW | routed, typical library | CI run, `flow` |
 | Control logic, total (leakage 33.2 nW included above) | 381.3 nW | routed, typical library | CI run, `flow` |
-| **Macro** | **576.2 nW** (goal at most 1000 nW) | | CI run, `power_nw` |
+| **Macro** | **576.0 nW** (goal at most 1000 nW) | | CI run, `power_nw` |
 
-The analog split comes from `make power-blocks`, run on the sources of commit 893fb76 and again,
-with the same figures, on those of f21780b: the `power_blocks` bench of `datasheet/trimsar.toml`
+The analog split comes from `make power-blocks`, run on the sources of commit 5a5332c (15.02, 160.33
+and 19.37 nW, against 15.0, 160.3 and 19.4 nW on those of commit 893fb76 with the 1.5 um bit 9
+PMOS): the `power_blocks` bench of `datasheet/trimsar.toml`
 repeats the converter bench at tt (same trim search, inputs and 800 us window) with the switches,
 the DAC and the comparator each on a supply source of its own, and nothing left on the core's own
-supply pin. The sum is 0.1 nW below the CI run's 194.9 nW; the two decks differ only in the supply
+supply pin. The sum is 0.02 nW below the CI run's 194.74 nW; the two decks differ only in the supply
 sources and the measures. The DAC takes 82% of the analog power: 16.0 pJ a conversion for both
 sides, 1.6 times the C VDD^2 of one side's 6.91 pF (9.95 pJ).
 
@@ -205,7 +206,7 @@ the rest is propagated. The kit's flip-flops carry both unconditional and state-
 internal-power groups on the clock pin, and OpenSTA seems to add the two: a trial run with the
 unconditional groups taken out of a copy of the library read 273 nW instead of 381 nW, so 381 nW is
 taken as the high side. Most of it is the 28 flip-flops clocked at 120 kHz; there is no clock gating
-(see the design failures notes). At ff_hot the analog power is 304.3 nW; the flow does not report
+(see the design failures notes). At ff_hot the analog power is 303.6 nW; the flow does not report
 power at its fast library.
 
 ## Area
