@@ -171,10 +171,10 @@ drawn array took 7 s of wall time in the CI run, lvs 2 s and pex 2 s. `make line
 | `linearity/` | configuration of the model's linearity over mismatch, run by `make linearity` outside CI |
 | `datasheet/` | configuration of the power split by block, run by `make power-blocks` outside CI |
 | `benches/` | ngspice decks and command benches |
-| `trimsar/` | measurement code of the command benches (best fit, power, trim search, model parameters, spectrum) and the layout rule script |
+| `trimsar/` | measurement code of the command benches (best fit, power, trim search, offset search, reduced array load, model parameters, spectrum) and the layout rule script |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review table, design failures, corner crossings, and the figures (`doc/figures/`, the layout picture) with the scripts that write them |
+| `doc/` | datasheet, design review table, design failures, the recorded attempts of `switch_stress` (`doc/attempts/`), corner crossings, and the figures (`doc/figures/`, the layout picture) with the scripts that write them |
 
 ## Use
 
