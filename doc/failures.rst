@@ -370,6 +370,14 @@ Run time
   CI run of commit 893fb76 (model, ss_cold). In the CI run of commit 5a5332c the 80 comparator
   runs took about 740 s (9.2 s each on average) and the 20 trim tester runs 834 s, with the
   trim curvature's extra search in the tester's comparator parameters.
+- **One linearity sample lost to the comparator offset deck.** In ``make linearity`` on the
+  sources of commit 5a5332c, sample 10 at ss_cold gave no figure. The comparator offset deck of
+  its model parameters, which now runs every offset search of a corner in one deck, stopped with
+  "timestep too small" in ``xdut.tail`` while the latch regenerated, 1.8 us after a strobe edge,
+  in one transient of each of its three attempts (edges 1.0, 1.1 and 1.2 ns), and each attempt had
+  finished every search. Any ngspice error voids a deck, so one stopped decision among the deck's
+  fifty or so loses the whole run. Not fixed: the other 59 samples ran, no CI bench stopped so in
+  the CI run of that commit, and the sample is on the pending list.
 - **Windowed offset searches that always widened.** The first windowed searches kept each
   earlier offset in an ngspice vector. Every transient opens a new plot, and ngspice rejects an
   expression of vectors from two plots ("RHS ... invalid"), so every bit's window was lost and

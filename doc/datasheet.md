@@ -157,23 +157,27 @@ flip where the noiseless bench search did not; the other samples were not follow
 ### Linearity of the model
 
 From `make linearity LINEARITY_JOBS=7` (model, every parameter from the sample's own block
-simulations on the extracted array at its corner), run on the sources committed with this
-datasheet; the figures are in `build/linearity/samples.csv` of that run. Each of the 20 mismatch
-samples at each corner finds its own trim code at 27 C, converts the 2,048-point sine near
-Nyquist at -0.5 dBFS with its own noise seed, and a code-density ramp of 65,536 steps over +-VDD
-(64 steps a code).
+simulations on the extracted array at its corner), run on the sources of commit 5a5332c; the
+figures are in each sample's `command.log` under `build/linearity/runs` of that run. Each of the 20
+mismatch samples at each corner finds its own trim code at 27 C, converts the 2,048-point sine
+near Nyquist at -0.5 dBFS with its own noise seed, and a code-density ramp of 65,536 steps over
++-VDD (64 steps a code).
 
-| Corner | SNDR, lowest to highest | Mean SNDR | Worst INL | Worst DNL | Missing codes | Trim codes |
-|---|---|---|---|---|---|---|
-| tt | 61.16 to 61.51 dB | 61.34 dB | 0.17 LSB | 0.22 LSB | 0 | 11 to 19 |
-| ss_cold | 61.11 to 61.45 dB | 61.36 dB | 0.16 LSB | 0.26 LSB | 0 | 11 to 19 |
-| ff_hot | 61.15 to 61.50 dB | 61.31 dB | 0.19 LSB | 0.27 LSB | 0 | 10 to 20 |
+| Corner | Samples | SNDR, lowest to highest | Mean SNDR | Worst INL | Worst DNL | Missing codes | Trim codes |
+|---|---|---|---|---|---|---|---|
+| tt | 20 | 61.22 to 61.48 dB | 61.34 dB | 0.19 LSB | 0.27 LSB | 0 | 11 to 19 |
+| ss_cold | 19 | 61.08 to 61.46 dB | 61.35 dB | 0.20 LSB | 0.18 LSB | 0 | 12 to 19 |
+| ff_hot | 20 | 61.16 to 61.50 dB | 61.31 dB | 0.20 LSB | 0.21 LSB | 0 | 10 to 20 |
 
-Every sample meets the specification's 55 dB and the 58 dB stretch. The worst DNL lies inside the
-`dac` bench's -0.35 to +0.27 LSB (3 sigma at the MSB, 20 samples at tt, extracted array). The
-ramp resolves a code width to 1/64 LSB, and the comparator noise (0.06 LSB rms, about four ramp
-steps) blurs each code edge, so a part of the DNL shown is the noise's. The run took 16,550 s of
-CPU (about 280 s a sample) and about 40 minutes on 7 cores.
+Every sample that ran meets the specification's 55 dB and the 58 dB stretch. Sample 10 at ss_cold
+gave no figure: the comparator offset deck of its model parameters stopped with "timestep too
+small" in the comparator's tail node while the latch regenerated, once in each of its three
+attempts, so the target failed and the collected table was not written. That sample is a listed
+miss (design failures notes, pending list). The worst DNL lies inside the `dac` bench's -0.38 to
++0.36 LSB (3 sigma at the MSB, 20 samples at tt, extracted array). The ramp resolves a code width
+to 1/64 LSB, and the comparator noise (0.06 LSB rms, about four ramp steps) blurs each code edge,
+so a part of the DNL shown is the noise's. The run took 16,566 s of CPU over its 59 samples (about
+280 s a sample) and 44 minutes on 7 cores.
 
 ## Power
 
@@ -289,7 +293,7 @@ Spectrum of 2,048 model conversions of a sine of 1,019 cycles (4.98 kHz) at -0.5
 ![Model INL and DNL over 20 samples](figures/model_linearity_tt.png)
 
 DNL and INL of the 20 mismatch samples of the model at tt from a code-density ramp (model,
-`make linearity` on the sources committed with this datasheet).
+`make linearity` on the sources of commit 5a5332c).
 
 ![Drawn DAC array](sar_dac_layout.png)
 
