@@ -26,7 +26,7 @@ The datasheet (`doc/datasheet.md`) holds the ports, pin timing, transfer functio
 every row with its figure, power by block, area, the model's parameters and linearity, and the
 plots. Its row table is repeated here. Every figure comes from the CI run of commit 5a5332c
 (`.ci/run` on a clean clone with an empty `HOME`, the shared folder beside it) unless it names
-another run. *Extracted array* is the Magic extraction of the drawn DAC array (capacitance only)
+another run; later commits change only the documents, the plots and the pending list. *Extracted array* is the Magic extraction of the drawn DAC array (capacitance only)
 with the switches and the comparator from their schematics; the sign-off report labels these rows
 "on the schematic", although the array in each run is the extraction. *Model* rows take every
 parameter from block simulations of the extracted array at the same corner.

@@ -64,7 +64,8 @@ corners), about the half LSB of the floor and the comparator's residue after tri
 
 Every figure in this section, unless it names another run, was printed by the CI run of commit
 5a5332c: `.ci/run` on a clean clone with an empty `HOME`, which runs `signoff run
-signoff/trimsar.toml` and `signoff run signoff/sar_dac.toml`. The view column says what each bench simulates:
+signoff/trimsar.toml` and `signoff run signoff/sar_dac.toml`; later commits change only the
+documents, the plots and the pending list. The view column says what each bench simulates:
 
 - *extracted array*: the DAC array from the Magic extraction of its layout (capacitance only),
   with the sampling switches and the comparator from their schematics;
