@@ -350,7 +350,8 @@ Misses
   (``switch_nodes.txt`` of each run). This is the preset overshoot that the design failures notes
   describe for the drawn array, and it does not come from the crossings. Since bit 9's PMOS was
   narrowed to 1.35 um, the sampler alone at the five crossings (``signoff sim
-  crossings/trimsar.toml sampler``, extracted array) reads -2.01 mV at ``slow_cold``, -1.42 mV at
+  crossings/trimsar.toml sampler``, extracted array, on the switch, array and comparator circuits
+  of commit 5a5332c; the other benches of this page were not run again) reads -2.01 mV at ``slow_cold``, -1.42 mV at
   ``fast_hot_low``, -2.30 mV at ``slow_cold_bcs``, -1.56 mV at ``fast_hot_wcs`` and -1.41 mV at
   ``fast_hot_low_wcs``, on ``XMar`` and ``XMcas``, the switch's own edges. Its ``error_lsb`` is
   0.020 to 0.082 LSB there. At the locked corners the row reads -1.26 mV at ``tt``, -1.77 mV at

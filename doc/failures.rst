@@ -285,7 +285,10 @@ Model
   more bisection, at code 15 at the corner, in a window about the sum of its bits' weights in the
   same deck as the other offsets, and the trim tester's model takes it too. After it the distances read
   0.08 to 1.08 LSB at tt, 0.33 to 0.94 LSB at ss_cold and 0.37 to 1.01 LSB at ff_hot, and
-  ``model_agreement`` read 1, 0 and 1 LSB (converter, model against extracted array).
+  ``model_agreement`` read 1, 0 and 1 LSB (converter, model against extracted array, with the
+  curvature from a deck of its own on the full array). With the curvature searched in the
+  comparator offset deck on the reduced array, the CI run of commit 5a5332c read distances of
+  0.07 to 0.95, 0.33 to 0.93 and 0.39 to 1.03 LSB, and ``model_agreement`` 0, 0 and 1 LSB.
 - **Model gain a few hundredths of a percent off.** What the trim term leaves is not an offset.
   The distances fall by about 0.38 LSB across one VDD of input at tt and rise by 0.32 LSB at
   ff_hot, a gain difference of about -0.07% and +0.06% (same runs). At tt the input at
