@@ -357,3 +357,14 @@ Misses
   0.020 to 0.082 LSB there. At the locked corners the row reads -1.26 mV at ``tt``, -1.77 mV at
   ``ss_cold`` and -1.60 mV at ``ff_hot``. The ``switch_stress`` row is locked as out of reach and
   stays pending.
+
+  These figures hold only for an input that is still while the switches are on, because the
+  sampler steps its inputs while they are off. An input that moves while the switches are on
+  fails the row by far more, since the boosted gate keeps the old input's level for a while after
+  a fast step. After a +-0.95 VDD input, still while the switches are on, the preset with the
+  shipped logic's edges can also put a top plate past a rail before the switch closes, as the
+  pending row ``preset_rail_input`` describes after an input 1% from a rail, and the sampling
+  device then passes the supply by about that much, more than the figures above. Both come from a
+  transistor run of the whole converter outside the project's benches, not repeated here; the
+  sampler drives the DAC with its own code sequence, and no bench of the project measures either
+  case at the crossings, so no figure of them is given.

@@ -210,3 +210,9 @@ corner.
        trapezoidally over one clock. The trim tester's transistor run holds the array at the
        preset.
      - The CPU time of the whole CI run in the README: 5,969 s for commit 5a5332c.
+   * - 23
+     - An input stepped while the switches are on stresses them far beyond the ``switch_stress``
+       figures, which hold for a still input.
+     - serious
+     - None; the row stays out of reach.
+     - No bench; the pending list.

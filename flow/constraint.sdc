@@ -27,15 +27,18 @@ set_load 0.05 [get_ports {sample strobe dac_p[*] dac_n[*]}]
 set_load 0.01 [get_ports {data[*] valid}]  ;# a macro pin and one gate of the host
 
 # ANALOG CORE
-# The comparator resolves within 2 us of the strobe's rising edge and keeps its decision in its
-# latch until the next strobe.
-set_input_delay -clock strobe -max 2000 [get_ports decision]
+# The comparator decides about 2.3 us after the strobe's rising edge at the slow corner (ss,
+# 1.08 V, -40 C), where its input pair passes 14 nA a side (the note on M1 and M2 in its
+# schematic); an input nearer its offset takes longer. It keeps its decision in its latch until
+# the next strobe.
+set comparator_decision 2300.0
+set_input_delay -clock strobe -max $comparator_decision [get_ports decision]
 set_input_delay -clock strobe -min 0 [get_ports decision]
 
 # The DAC and the sampling switches settle within 2 us, so they must be driven 2 us ahead of the
-# strobe, and they must hold until the comparator has resolved, 2 us after it.
+# strobe, and they must hold until the comparator has decided.
 set_output_delay -clock strobe -max 2000 [get_ports {sample dac_p[*] dac_n[*]}]
-set_output_delay -clock strobe -min -2000 [get_ports {sample dac_p[*] dac_n[*]}]
+set_output_delay -clock strobe -min [expr {-$comparator_decision}] [get_ports {sample dac_p[*] dac_n[*]}]
 
 # HOST
 # The host runs on clk and releases rst_n from a register of its own, so recovery and removal

@@ -38,7 +38,7 @@ parameter from block simulations of the extracted array at the same corner.
 | `gain_error` | reported | +1.56% | ff_hot | +1.47% | +1.35% | +1.56% | extracted array | `converter` |
 | `offset` | reported | -1.00 LSB | ff_hot | -0.76 | -0.91 | -1.00 | extracted array | `converter` |
 | `plate_headroom`, least distance of a top plate inside the rails while the bits are decided (own row) | at least 0 mV | 7.98 mV | ss_cold | 8.58 | 7.98 | 9.48 | extracted array | `converter` |
-| `power_transistors`, analog supply | at most 300 nW at tt (stretch) | 194.7 nW | tt | 194.7 | 164.0 | 303.6 | extracted array | `converter` |
+| `power_transistors`, analog supply, mean over the eight DC inputs | at most 300 nW at tt (stretch) | 194.7 nW | tt | 194.7 | 164.0 | 303.6 | extracted array | `converter` |
 | `control_power` | reported | 381.3 nW | typical library | | | | routed | `flow` |
 | `power_nw` (goal), analog and control | at most 1000 nW | 576.0 nW | tt | 576.0 | | | extracted array and routed | `converter`, `flow` |
 | `sampled_value`, 10 kOhm source | at most 0.5 LSB | 0.085 LSB | ff_hot | 0.047 | 0.021 | 0.085 | extracted array | `sampler` |
@@ -61,7 +61,20 @@ parameter from block simulations of the extracted array at the same corner.
 
 `switch_stress` is the one locked row missed. The sign-off reads its three recorded attempts and
 prints it as unmet and out of reach, and it stands on `signoff/pending` with its best figure, so
-the sign-off of the macro ends SIGNOFF OPEN, and that of the drawn array SIGNOFF PASS. All four
+the sign-off of the macro ends SIGNOFF OPEN, and that of the drawn array SIGNOFF PASS. Its best
+figures, and their cause, the switch's own logic edges, hold only for an input that is still
+while the switches are on: the `sampler` bench steps its inputs while the switches are off. An
+input that moves while the switches are on fails the row by far more, because the boost
+capacitor's lower plate follows the input only through the weak `XMin` and the boosted gate keeps
+the old input's level for a while after a fast step (a transistor run of the whole converter
+outside the project's benches, not repeated here); no bench of the project applies such an input,
+so no figure of it is given.
+
+The analog power is the mean over the conversions of the eight DC inputs of the `converter` bench;
+the energy of a conversion depends on its input. The macro's power is given at tt, 1.2 V and 27 C
+only (the analog part also at ss_cold and ff_hot): the flow reports the control logic's power at
+the typical library alone, and the macro's power on fast silicon at 85 C, where the control
+logic's leakage rises steeply, is not reported. All four
 planted faults (`tests/faults/`) are caught. `plate_headroom` is a row of our own, outside the
 locked limits.
 

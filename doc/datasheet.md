@@ -1,12 +1,13 @@
 # trimsar datasheet
 
 trimsar is a 10-bit, 10 kS/s differential successive-approximation ADC hard macro on IHP SG13G2.
-It converts a bridge signal for a battery-powered logging tag and draws well under a microwatt
-from a single 1.08 to 1.32 V supply, which is also its reference. Codes are therefore the
-differential input as a fraction of VDD and track the bridge ratiometrically. The inputs are
-sampled onto the top plates of a binary-weighted differential cap_cmim array through bootstrapped
-NMOS switches, the MSB is preset, and a StrongARM comparator with a 5-bit offset trim decides
-the ten bits in ten clocks. The trim code is found once by the chip's tester at 27 C.
+It converts a bridge signal for a battery-powered logging tag. On typical silicon at 1.2 V and
+27 C it draws well under a microwatt from its single supply of 1.08 to 1.32 V, which is also its
+reference; its power on fast silicon at 85 C, where the control logic's leakage rises steeply, is
+not reported (see Power). Codes are the differential input as a fraction of VDD and track the
+bridge ratiometrically. The inputs are sampled onto the top plates of a binary-weighted
+differential cap_cmim array through bootstrapped NMOS switches, the MSB is preset, and a
+StrongARM comparator with a 5-bit offset trim decides the ten bits in ten clocks. The trim code is found once by the chip's tester at 27 C.
 
 Every figure below names the run that made it and whether it comes from the model, the
 schematic or the extracted layout. The DAC array is drawn and every transistor bench simulates
@@ -35,11 +36,12 @@ A conversion takes twelve clocks, counted from the rising edge that starts it.
 | 2 to 11 | one decision a clock, bit 9 first, each strobed in the low half of `clk` |
 | next 0 | `data` loads the ten bits and `valid` is high for this clock |
 
-The input must settle to its final value within the two sampling clocks (16.7 us). The source
-impedance of every bench is 10 kOhm. `data` is stable from the rising edge that raises `valid`
-until the same edge of the next conversion. After `rst_n` is released, the first conversion
-only charges the boost capacitors, so the first `valid` comes exactly 24 clocks after the
-release, and `sample` stays low for the first twelve. Reset may be asserted at any time,
+The input must settle to its final value within the two sampling clocks (16.7 us). An input
+that still moves while `sample` is high stresses the sampling switches beyond the supply (see
+`switch_stress` under Results). The source impedance of every bench is 10 kOhm. `data` is
+stable from the rising edge that raises `valid` until the same edge of the next conversion.
+After `rst_n` is released, the first conversion only charges the boost capacitors, so the first
+`valid` comes exactly 24 clocks after the release, and `sample` stays low for the first twelve. Reset may be asserted at any time,
 including in the middle of a conversion. `trim` is static and must be set before reset is
 released.
 
@@ -84,7 +86,7 @@ fast at 1.32 V and 85 C, with the specification's capacitor and resistor corners
 | `gain_error` | reported | +1.56% | ff_hot | +1.47% | +1.35% | +1.56% | extracted array | `converter` |
 | `offset` | reported | -1.00 LSB | ff_hot | -0.76 | -0.91 | -1.00 | extracted array | `converter` |
 | `plate_headroom`, least distance of a top plate inside the rails while the bits are decided (own row) | at least 0 mV | 7.98 mV | ss_cold | 8.58 | 7.98 | 9.48 | extracted array | `converter` |
-| `power_transistors`, analog supply | at most 300 nW at tt (stretch) | 194.7 nW | tt | 194.7 | 164.0 | 303.6 | extracted array | `converter` |
+| `power_transistors`, analog supply, mean over the eight DC inputs | at most 300 nW at tt (stretch) | 194.7 nW | tt | 194.7 | 164.0 | 303.6 | extracted array | `converter` |
 | `control_power` | reported | 381.3 nW | typical library | | | | routed | `flow` |
 | `power_nw` (goal), analog and control | at most 1000 nW | 576.0 nW | tt | 576.0 | | | extracted array and routed | `converter`, `flow` |
 | `sampled_value`, 10 kOhm source | at most 0.5 LSB | 0.085 LSB | ff_hot | 0.047 | 0.021 | 0.085 | extracted array | `sampler` |
@@ -116,7 +118,13 @@ ten times wide by `sndr` (48.5 dB at ff_hot), and the decision written into the 
 `switch_stress` is the one locked row missed. The sign-off reads its three recorded attempts and
 prints it as unmet and out of reach, and it stands on the pending list with its best figure, so the
 run ends SIGNOFF OPEN. What is left is the switch's own logic edges, which kick a node about 1 to
-2 mV past its rail while a device on it holds the other rail (worst on `XMar` and `XMcas`). With
+2 mV past its rail while a device on it holds the other rail (worst on `XMar` and `XMcas`). These
+figures and that cause hold only for an input that is still while the switches are on: the
+`sampler` bench steps its inputs while the switches are off. An input that moves while the
+switches are on fails the row by far more. The boost capacitor's lower plate (`well`) follows the
+input only through the weak `XMin`, so for a while after a fast step the boosted gate keeps the
+old input's level (a transistor run of the whole converter outside the project's benches, not
+repeated here). No bench of the project applies such an input, so no figure of it is given. With
 bit 9's PMOS at 1.5 um the preset had lifted a top plate up to 15 mV past VDD before the boosted
 gate rose (-14.66 mV at ff_hot in the CI run of commit 893fb76); at 1.35 um it no longer lifts the
 array with its edge.
@@ -182,7 +190,10 @@ so a part of the DNL shown is the noise's. The run took 16,566 s of CPU over its
 
 ## Power
 
-All at 10 kS/s (120 kHz clock), typical corner, 1.2 V, 27 C.
+All at 10 kS/s (120 kHz clock), typical corner, 1.2 V, 27 C. The analog figures are the mean
+over the eight DC inputs of the `converter` bench (its power window spans their eight
+conversions). The energy of a conversion depends on its input, so a single conversion can draw more
+or less than this mean.
 
 | Block | Power | View | Run |
 |---|---|---|---|
@@ -211,8 +222,10 @@ the rest is propagated. The kit's flip-flops carry both unconditional and state-
 internal-power groups on the clock pin, and OpenSTA seems to add the two: a trial run with the
 unconditional groups taken out of a copy of the library read 273 nW instead of 381 nW, so 381 nW is
 taken as the high side. Most of it is the 28 flip-flops clocked at 120 kHz; there is no clock gating
-(see the design failures notes). At ff_hot the analog power is 303.6 nW; the flow does not report
-power at its fast library.
+(see the design failures notes). At ff_hot the analog power is 303.6 nW (the same mean). The
+macro's power on fast silicon at 85 C is not reported: the flow reports power at the typical
+library alone, the kit's fast library is at 1.32 V and -40 C, and none is at fast silicon and
+85 C, where the control logic's leakage rises steeply.
 
 ## Area
 
