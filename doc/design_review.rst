@@ -209,7 +209,7 @@ corner.
        windows, the untrimmed offset is searched only at 27 C, and the leak deck integrates
        trapezoidally over one clock. The trim tester's transistor run holds the array at the
        preset.
-     - The CPU time of the whole CI run in the README: 5,969 s for commit 5a5332c.
+     - The CPU time of the whole CI run in the README: 5,830 s for commit b88ea0e.
    * - 23
      - An input stepped while the switches are on stresses them far beyond the ``switch_stress``
        figures, which hold for a still input.

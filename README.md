@@ -26,7 +26,10 @@ The datasheet (`doc/datasheet.md`) holds the ports, pin timing, transfer functio
 every row with its figure, power by block, area, the model's parameters and linearity, and the
 plots. Its row table is repeated here. Every figure comes from the CI run of commit 5a5332c
 (`.ci/run` on a clean clone with an empty `HOME`, the shared folder beside it) unless it names
-another run; later commits change only the documents, the plots and the pending list. *Extracted array* is the Magic extraction of the drawn DAC array (capacitance only)
+another run, but the setup slack, which comes from the CI run of commit b88ea0e. That commit gave
+the constraint file the comparator's decision time at the slow corner, and its run gave every other
+figure of the table and of the four planted faults the same as the run of 5a5332c; the commits
+after it change only the documents. *Extracted array* is the Magic extraction of the drawn DAC array (capacitance only)
 with the switches and the comparator from their schematics; the sign-off report labels these rows
 "on the schematic", although the array in each run is the extraction. *Model* rows take every
 parameter from block simulations of the extracted array at the same corner.
@@ -55,7 +58,7 @@ parameter from block simulations of the extracted array at the same corner.
 | `logic_bench` | 0 failures | 0 of 1,035 conversions | | | | | RTL | `logic` |
 | `logic_reset` | 0 unknown outputs | 0 | | | | | RTL | `logic` |
 | `flow_routing` | 0 violations | 0 | | | | | routed | `flow` |
-| `setup_slack`, slow and fast libraries, 5% derate | at least 0 ns | 2165.021 ns | slow library | | | | routed | `flow` |
+| `setup_slack`, slow and fast libraries, 5% derate | at least 0 ns | 1865.021 ns | slow library | | | | routed | `flow` |
 | `hold_slack`, slow and fast libraries, 5% derate | at least 0 ns | 0.164 ns | fast library | | | | routed | `flow` |
 | `dnl_msb`, mean +- 3 sigma of 20 samples | within +-0.5 LSB | -0.38 LSB | tt | -0.38 to +0.36 | | | extracted array | `dac` (`sar_dac.toml`) |
 
@@ -138,6 +141,11 @@ LVS match of 2,092 devices and 24 ports, and `dnl_msb` met on the extraction. Ou
 (`make rules`) measures LU.b and the wide-metal spacing rules on the GDS and finds no violation.
 
 ### Run time
+
+The whole `.ci/run` on a clean clone of commit b88ea0e, with the shared folder beside it and an
+empty `HOME`, took 17 min 48 s of wall time and 5,830 s of CPU (5,760 s user, 70 s system) on 8
+cores; its spec group took 627 s of wall time and its three converter faults 354 s. The bench
+figures below come from the run of commit 5a5332c, whose benches are the same.
 
 The whole `.ci/run` on a clean clone of commit 5a5332c, with the shared folder beside it and an
 empty `HOME`, took 18 min 55 s of wall time and 5,969 s of CPU (5,897 s user, 71 s system) on 8

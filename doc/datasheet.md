@@ -66,8 +66,11 @@ corners), about the half LSB of the floor and the comparator's residue after tri
 
 Every figure in this section, unless it names another run, was printed by the CI run of commit
 5a5332c: `.ci/run` on a clean clone with an empty `HOME`, which runs `signoff run
-signoff/trimsar.toml` and `signoff run signoff/sar_dac.toml`; later commits change only the
-documents, the plots and the pending list. The view column says what each bench simulates:
+signoff/trimsar.toml` and `signoff run signoff/sar_dac.toml`. The setup slacks come from the CI run
+of commit b88ea0e, which gave the flow's constraint file the comparator's decision time at the
+slow corner; that run gave every other row and planted-fault figure the same as the run of
+5a5332c, and the commits after it change only the documents. The view column says what each
+bench simulates:
 
 - *extracted array*: the DAC array from the Magic extraction of its layout (capacitance only),
   with the sampling switches and the comparator from their schematics;
@@ -103,12 +106,15 @@ fast at 1.32 V and 85 C, with the specification's capacitor and resistor corners
 | `logic_bench` | 0 failures | 0 of 1,035 conversions | | | | | RTL | `logic` |
 | `logic_reset` | 0 unknown outputs | 0 | | | | | RTL | `logic` |
 | `flow_routing` | 0 violations | 0 | | | | | routed | `flow` |
-| `setup_slack`, slow and fast libraries, 5% derate | at least 0 ns | 2165.021 ns | slow library | | | | routed | `flow` |
+| `setup_slack`, slow and fast libraries, 5% derate | at least 0 ns | 1865.021 ns | slow library | | | | routed | `flow` |
 | `hold_slack`, slow and fast libraries, 5% derate | at least 0 ns | 0.164 ns | fast library | | | | routed | `flow` |
 | `dnl_msb`, mean +- 3 sigma of 20 samples | within +-0.5 LSB | -0.38 LSB | tt | -0.38 to +0.36 | | | extracted array | `dac` (`sar_dac.toml`) |
 
-The flow's other library gives a setup slack of 2165.772 ns (fast) and a hold slack of 0.397 ns
-(slow). `signoff run signoff/sar_dac.toml` also passes the kit's DRC deck with no violation, LVS
+The flow's other library gives a setup slack of 1865.772 ns (fast) and a hold slack of 0.397 ns
+(slow), in the CI run of commit b88ea0e. The worst setup path ends at the comparator's decision,
+which the constraint file expects about 2.3 us after the strobe rises at the slow corner (the
+comparator schematic's own figure); the flip-flops take it 4.17 us after that edge.
+`signoff run signoff/sar_dac.toml` also passes the kit's DRC deck with no violation, LVS
 with 2,092 devices and 24 ports matched, and the extraction (2,905 fF of wiring). All four planted
 faults are caught in the same run: the sampling device on thin oxide by `droop` (2.06 LSB at
 ff_hot), a bit 8 unit wired to bit 9 by `dnl_msb` (2.36 LSB), the comparator's input pair drawn
