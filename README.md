@@ -64,22 +64,20 @@ parameter from block simulations of the extracted array at the same corner.
 
 `switch_stress` is the one locked row missed. The sign-off reads its three recorded attempts and
 prints it as unmet and out of reach, and it stands on `signoff/pending` with its best figure, so
-the sign-off of the macro ends SIGNOFF OPEN, and that of the drawn array SIGNOFF PASS. Its best
-figures, and their cause, the switch's own logic edges, hold only for an input that is still
-while the switches are on: the `sampler` bench steps its inputs while the switches are off. An
-input that moves while the switches are on fails the row by far more, because the boost
-capacitor's lower plate follows the input only through the weak `XMin` and the boosted gate keeps
-the old input's level for a while after a fast step (a transistor run of the whole converter
-outside the project's benches, not repeated here); no bench of the project applies such an input,
-so no figure of it is given.
+the sign-off of the macro ends SIGNOFF OPEN, and that of the drawn array SIGNOFF PASS. All four
+planted faults (`tests/faults/`) are caught. `plate_headroom` is a row of our own, outside the
+locked limits.
+
+The best figures of `switch_stress`, and their cause, the switch's own logic edges, hold only for
+an input that is still while the switches are on: the `sampler` bench steps its inputs while the
+switches are off. An input that moves while the switches are on fails the row by far more; the
+datasheet's results give the cause. No bench of the project applies such an input, so no figure
+of it is given.
 
 The analog power is the mean over the conversions of the eight DC inputs of the `converter` bench;
 the energy of a conversion depends on its input. The macro's power is given at tt, 1.2 V and 27 C
-only (the analog part also at ss_cold and ff_hot): the flow reports the control logic's power at
-the typical library alone, and the macro's power on fast silicon at 85 C, where the control
-logic's leakage rises steeply, is not reported. All four
-planted faults (`tests/faults/`) are caught. `plate_headroom` is a row of our own, outside the
-locked limits.
+alone: the flow reports the control logic's power at the typical library only, and the macro's
+power on fast silicon at 85 C, where the control logic's leakage rises steeply, is not reported.
 
 The bit 9 driver's PMOS is 1.35 um wide (it was 1.5 um). The wider device lifted the whole floating
 array with its edge, because bits 8 to 0 hang on minimum inverters, so a top plate passed VDD by

@@ -7,7 +7,8 @@ reference; its power on fast silicon at 85 C, where the control logic's leakage 
 not reported (see Power). Codes are the differential input as a fraction of VDD and track the
 bridge ratiometrically. The inputs are sampled onto the top plates of a binary-weighted
 differential cap_cmim array through bootstrapped NMOS switches, the MSB is preset, and a
-StrongARM comparator with a 5-bit offset trim decides the ten bits in ten clocks. The trim code is found once by the chip's tester at 27 C.
+StrongARM comparator with a 5-bit offset trim decides the ten bits in ten clocks. The trim code
+is found once by the chip's tester at 27 C.
 
 Every figure below names the run that made it and whether it comes from the model, the
 schematic or the extracted layout. The DAC array is drawn and every transistor bench simulates
@@ -41,7 +42,8 @@ that still moves while `sample` is high stresses the sampling switches beyond th
 `switch_stress` under Results). The source impedance of every bench is 10 kOhm. `data` is
 stable from the rising edge that raises `valid` until the same edge of the next conversion.
 After `rst_n` is released, the first conversion only charges the boost capacitors, so the first
-`valid` comes exactly 24 clocks after the release, and `sample` stays low for the first twelve. Reset may be asserted at any time,
+`valid` comes exactly 24 clocks after the release, and `sample` stays low for the first twelve.
+Reset may be asserted at any time,
 including in the middle of a conversion. `trim` is static and must be set before reset is
 released.
 
@@ -198,8 +200,8 @@ so a part of the DNL shown is the noise's. The run took 16,566 s of CPU over its
 
 All at 10 kS/s (120 kHz clock), typical corner, 1.2 V, 27 C. The analog figures are the mean
 over the eight DC inputs of the `converter` bench (its power window spans their eight
-conversions). The energy of a conversion depends on its input, so a single conversion can draw more
-or less than this mean.
+conversions). The energy of a conversion depends on its input, so a single conversion can draw
+more or less than this mean.
 
 | Block | Power | View | Run |
 |---|---|---|---|
